@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# Makefile    Build and check the Bertemp sensor
+# ----------------------------------------------------------------------------
+
+PDK_ROOT      ?= /opt/pdk
+PYTHON        ?= python3
+STDCELL       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+
+RTL      := rtl/bertemp_seq.sv rtl/bertemp_seq_cosim.sv
+COSIM    := build/cosim/bertemp_seq.so build/cosim/bertemp_seq_wake1600.so
+GATES    := build/synth/bertemp_seq_gates.sp
+CONFIGS  := $(wildcard signoff/*.toml)
+
+.PHONY: all convert test pytest signoff clean
+
+all: $(COSIM) $(GATES)
+
+# ----------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ----------------------------------------------------------------------------
+
+# vlnggen names its library after the first .v file, and refuses to run
+# where an earlier build left inputs.h, so each variant gets its own folder.
+build/cosim/bertemp_seq.so: $(RTL)
+	rm -rf build/cosim/normal && mkdir -p build/cosim/normal
+	printf '`include "bertemp_seq.sv"\n`include "bertemp_seq_cosim.sv"\n' > build/cosim/normal/bertemp_seq.v
+	cd build/cosim/normal && ngspice vlnggen -- -Wno-fatal -I../../../rtl \
+	    --top-module bertemp_seq_cosim bertemp_seq.v > vlnggen.log 2>&1
+	test -f build/cosim/normal/bertemp_seq.so || { tail -20 build/cosim/normal/vlnggen.log; exit 1; }
+	cp build/cosim/normal/bertemp_seq.so $@
+
+# The long wake gives the settled code that the first code is judged against.
+build/cosim/bertemp_seq_wake1600.so: $(RTL)
+	rm -rf build/cosim/wake1600 && mkdir -p build/cosim/wake1600
+	printf '`include "bertemp_seq.sv"\n`include "bertemp_seq_cosim.sv"\n' > build/cosim/wake1600/bertemp_seq_wake1600.v
+	cd build/cosim/wake1600 && ngspice vlnggen -- -Wno-fatal -I../../../rtl -GWAKE_CYCLES=1600 \
+	    --top-module bertemp_seq_cosim bertemp_seq_wake1600.v > vlnggen.log 2>&1
+	test -f build/cosim/wake1600/bertemp_seq_wake1600.so || { tail -20 build/cosim/wake1600/vlnggen.log; exit 1; }
+	cp build/cosim/wake1600/bertemp_seq_wake1600.so $@
+
+# ----------------------------------------------------------------------------
+# Sequencer gate netlist on kit cells
+# ----------------------------------------------------------------------------
+
+build/synth/bertemp_seq.json: rtl/bertemp_seq.sv
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log \
+	    -p "read_slang rtl/bertemp_seq.sv --top bertemp_seq" \
+	    -p "synth -top bertemp_seq -flatten" \
+	    -p "dfflibmap -liberty $(STDCELL_LIB)" \
+	    -p "abc -liberty $(STDCELL_LIB)" \
+	    -p "opt_clean" \
+	    -p "stat -liberty $(STDCELL_LIB)" \
+	    -p "write_json $@"
+
+$(GATES): build/synth/bertemp_seq.json bertemp/netlist.py
+	$(PYTHON) -m bertemp.netlist $< $(STDCELL_SPICE) --top bertemp_seq \
+	    --ports "clk en start trip offset aen ramp_rst done code" --output $@
+
+# ----------------------------------------------------------------------------
+# Main job and checks
+# ----------------------------------------------------------------------------
+
+convert: all
+	signoff sim signoff/bertemp.toml convert --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

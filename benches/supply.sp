@@ -1,0 +1,57 @@
+Bertemp supply sensitivity
+* ----------------------------------------------------------------------------
+* supply.sp    Code shift between the supply extremes
+* ----------------------------------------------------------------------------
+
+.include circuits/bertemp.sp
+.include circuits/bertemp_analog.sp
+.model bertemp_seq d_cosim simulation="$ROOT/build/cosim/bertemp_seq.so"
+
+.param gain_code=15 offset_code=0
+.include benches/macro_pins.inc
+
+.control
+set num_threads=1
+save done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 xdut.ramp_rst xdut.trip
+stop when v(done) gt 0.5
+
+* one conversion at each supply extreme
+set runs = 0
+foreach supply 1.08 1.32
+  alterparam vdd = $supply
+  reset
+  tran 20n 460u
+
+  let last = length(time) - 1
+  if v(done)[last] lt 0.5
+    echo "error: done never rose at $supply V"
+    quit 1
+  end
+  let code = 0
+  let weight = 1
+  foreach bit code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+    let code = code + weight * (v($bit)[last] gt 0.5)
+    let weight = weight * 2
+  end
+  meas tran t_release when v(xdut.ramp_rst)=0.5 fall=1
+  meas tran t_trip    when v(xdut.trip)=0.5 rise=1
+  let ramp_counts = (t_trip - t_release) * 8e6
+
+  if $runs eq 0
+    set code_low = "$&code"
+    set counts_low = "$&ramp_counts"
+  else
+    set code_high = "$&code"
+    set counts_high = "$&ramp_counts"
+  end
+  set runs = 1
+end
+
+let code_shift = abs($code_high - $code_low)
+let code_shift_lsb = abs($counts_high - $counts_low)
+echo "code_low = $code_low"
+echo "code_high = $code_high"
+echo "code_step = $&code_shift"
+echo "code_shift_lsb = $&code_shift_lsb"
+.endc
+.end

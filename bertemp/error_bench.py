@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# error_bench.py    Trimmed temperature error on the whole chain
+# ----------------------------------------------------------------------------
+"""Trim the whole chain at 1.2 V, then read the temperature at three points.
+
+Run by signoff as a command bench: the corner's process and passives come in
+its header, and the supply of the readings is SIGNOFF_VDD.
+"""
+
+import sys
+
+from bertemp import chain, trim
+
+TRIM_VDD = 1.2
+TRIM_TEMPS = (25.0, 105.0)
+CHECK_TEMPS = (-40.0, 25.0, 125.0)
+
+
+def worst(errors):
+    """The error of largest magnitude, sign kept."""
+    if not errors:
+        raise ValueError("no errors to judge")
+    return max(errors, key=abs)
+
+
+def figure_name(temp):
+    return f"error_{'m' if temp < 0 else ''}{abs(int(temp))}_c"
+
+
+def main():
+    corner = chain.environment()
+    runs = []
+
+    def convert(temp, gain, offset, vdd=TRIM_VDD):
+        name = f"t{temp:+.0f}_v{vdd:.2f}_g{gain}_o{offset:+d}"
+        result = chain.convert(corner["header"], corner["netlist"], corner["folder"], name,
+                               temp, vdd, gain, offset)
+        runs.append((name, result.code))
+        return result.code
+
+    result = trim.trim(convert, TRIM_TEMPS)
+    errors = []
+    for temp in CHECK_TEMPS:
+        code = convert(temp, result.gain, result.offset, corner["vdd"])
+        error = trim.code_to_temp(code) - temp
+        errors.append(error)
+        print(f"{figure_name(temp)} = {error:.3f}")
+
+    for name, code in runs:
+        print(f"# {name}: code {code}")
+    print(f"gain_code = {result.gain}")
+    print(f"offset_code = {result.offset}")
+    print(f"slope_read = {result.slope_read:.4f}")
+    print(f"abs_error_c = {abs(worst(errors)):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (chain.ChainError, trim.TrimError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,58 @@
+* ----------------------------------------------------------------------------
+* itc.sp    Ramp capacitor, reset switch and threshold source
+* ----------------------------------------------------------------------------
+
+.subckt itc vdda vss en enb ramp_rst ib_vth vramp vthtop
+
+* ----------------------------------------------------------------------------
+* Ramp capacitor
+* ----------------------------------------------------------------------------
+* Four equal units, 4 x 681 um^2 = 2,725 um^2, about 4.1 pF
+xcr1     vramp  vss  cap_cmim w=26.1u l=26.1u
+xcr2     vramp  vss  cap_cmim w=26.1u l=26.1u
+xcr3     vramp  vss  cap_cmim w=26.1u l=26.1u
+xcr4     vramp  vss  cap_cmim w=26.1u l=26.1u
+
+* ----------------------------------------------------------------------------
+* Reset switch
+* ----------------------------------------------------------------------------
+* Thick oxide for low leakage at 125 C. The half-width dummy is driven by
+* the inverted reset and takes back the channel charge that the switch
+* releases onto vramp. Both charges scale with vdda, so the residue does not.
+xrst     vramp  ramp_rst  vss    vss   sg13_hv_nmos w=0.3u l=1u       $ 4 pA at 125 C, ff, 0.3 V
+xdum     vramp  rstb      vramp  vss   sg13_hv_nmos w=0.3u l=0.5u     $ half the gate area of xrst
+xrinvp   rstb   ramp_rst  vdda   vdda  sg13_lv_pmos w=0.5u l=0.13u
+xrinvn   rstb   ramp_rst  vss    vss   sg13_lv_nmos w=0.3u l=0.13u
+
+* sleep clamp, holds vramp when ramp_rst is not driven high
+xslp     vramp  enb       vss    vss   sg13_hv_nmos w=0.3u l=2u       $ 3.5 pA at 125 C, ff
+
+* ----------------------------------------------------------------------------
+* Threshold current source
+* ----------------------------------------------------------------------------
+* Self-biased low-voltage cascode. The cascodes share the mirror gate,
+* so the mirror devices run at equal Vsd (0.1 to 0.2 V) on both sides. The
+* cascodes are kept narrow because their gate-drain tunnelling current
+* follows vdda at 125 C.
+xm1      n1      ib_vth  vdda  vdda  sg13_lv_pmos w=2u  l=4u           $ W/L 1/2, long for matching
+xm1c     ib_vth  ib_vth  n1    n1    sg13_lv_pmos w=10u l=1u ng=2      $ W/L 10, 20 x the mirror
+xm2      n2      ib_vth  vdda  vdda  sg13_lv_pmos w=2u  l=4u
+xm2c     vthtop  ib_vth  n2    n2    sg13_lv_pmos w=10u l=1u ng=2
+
+* sleep pull-up, thick oxide so it does not leak into the mirror input
+xpu      ib_vth  en      vdda  vdda  sg13_hv_pmos w=0.5u l=0.5u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+cw_vramp     vramp     vss  6f
+cw_rstb      rstb      vss  2f
+cw_ramp_rst  ramp_rst  vss  3f
+cw_ib_vth    ib_vth    vss  4f
+cw_n1        n1        vss  1f
+cw_n2        n2        vss  1f
+cw_vthtop    vthtop    vss  3f
+cw_en        en        vss  1f
+cw_enb       enb       vss  1f
+
+.ends itc

@@ -1,0 +1,123 @@
+* ============================================================================
+* ptat_core.sp   cascaded weak-inversion PTAT voltage generator
+* ============================================================================
+.subckt ptat_core vdda vss en enb vptat
+
+* ---------------------------------------------------------------------------
+* Supply switch and PMOS mirror
+* ---------------------------------------------------------------------------
+* Thick-oxide switch, because a thin-oxide one leaks about 35 nA at ff, 125 C.
+xsw   vsw   enb  vdda  vdda sg13_hv_pmos w=2u     l=0.45u
+
+* self-cascoded units of 20 nA, main W/L 1/4, cascode W/L 2
+xpam  pas   pg   vsw   vsw  sg13_lv_pmos w=2u     l=4u    ng=2
+xpac  pg    pg   pas   vsw  sg13_lv_pmos w=4u     l=1u    ng=2
+xpbm  pbs   pg   vsw   vsw  sg13_lv_pmos w=8u     l=4u    ng=8
+xpbc  dc1   pg   pbs   vsw  sg13_lv_pmos w=16u    l=1u    ng=8
+xpcm  pcs   pg   vsw   vsw  sg13_lv_pmos w=8u     l=4u    ng=8
+xpcc  dc7   pg   pcs   vsw  sg13_lv_pmos w=16u    l=1u    ng=8
+xpdm  pds   pg   vsw   vsw  sg13_lv_pmos w=2u     l=4u    ng=2
+xpdc  dc8   pg   pds   vsw  sg13_lv_pmos w=4u     l=1u    ng=2
+xpym  pys   pg   vsw   vsw  sg13_lv_pmos w=1u     l=4u
+xpyc  ycas  pg   pys   vsw  sg13_lv_pmos w=2u     l=1u
+xpxm  pxs   pg   vsw   vsw  sg13_lv_pmos w=1u     l=4u
+xpxc  ycas2 pg   pxs   vsw  sg13_lv_pmos w=2u     l=1u
+xpzm  pzs   pg   vsw   vsw  sg13_lv_pmos w=1u     l=4u
+xpzc  ytop  pg   pzs   vsw  sg13_lv_pmos w=2u     l=1u
+
+* ---------------------------------------------------------------------------
+* Cascode gate bias
+* ---------------------------------------------------------------------------
+* The gap between the hv and lv thresholds holds the sensing drains near
+* 0.24 V at every corner.
+xmy   ycas  ycas  vss   vss  sg13_hv_nmos w=4u     l=1u
+xmy2  ycas2 ycas2 n1    vss  sg13_hv_nmos w=8u     l=1u
+xmz   ytop  ytop  vptat vss  sg13_hv_nmos w=1u     l=1u
+
+* ---------------------------------------------------------------------------
+* Cell 1, K = 19 x 3.9
+* ---------------------------------------------------------------------------
+* M1 stays above 80 nA/sq at ff, 125 C so that g1 is not driven below vss.
+xm1   d1    g1    vss   vss  sg13_lv_nmos w=2.5u   l=1u    ng=2
+xm2   d2    g1    n1    vss  sg13_lv_nmos w=47.5u  l=1u    ng=38
+* cascodes scaled like M1 and M2, so that Vds1 = Vds2
+xmc1  dc1   ycas  d1    vss  sg13_lv_nmos w=1.25u  l=0.5u  ng=2
+xmc2  dc2   ycas  d2    vss  sg13_lv_nmos w=23.75u l=0.5u  ng=38
+xmc3  pg    ytop  dc2   vss  sg13_lv_nmos w=23.75u l=0.5u  ng=38
+* level shift: M1 gate sits 0.2 to 0.5 V below its drain, about 4 nA
+xpd1  g1    g1    dc1   dc1  sg13_lv_pmos w=0.15u  l=10u
+xms1  g1    g1    vss   vss  sg13_lv_nmos w=0.3u   l=5u
+* sets the loop current, 0.26 uA through about 450 kohm
+xr1   n1    vss   vss   rppd w=0.5u   l=87u   b=9
+
+* ---------------------------------------------------------------------------
+* Cell 2, K = 19 x 3.9
+* ---------------------------------------------------------------------------
+xm7   d7    g2    n1    vss  sg13_lv_nmos w=5u     l=1u    ng=4
+xm8   d8    g2    vptat vss  sg13_lv_nmos w=95u    l=1u    ng=76
+xmc7  dc7   ycas2 d7    vss  sg13_lv_nmos w=2.5u   l=0.5u  ng=4
+xmc8  dc8   ycas2 d8    vss  sg13_lv_nmos w=47.5u  l=0.5u  ng=76
+xpd2  g2    g2    dc7   dc7  sg13_lv_pmos w=0.15u  l=10u
+xms2  g2    g2    n1    vss  sg13_lv_nmos w=0.3u   l=2.5u
+
+* ---------------------------------------------------------------------------
+* Output sink
+* ---------------------------------------------------------------------------
+* Long and narrow so that dc8 sits 0.2 V above d8 at ff, 125 C. Its gate
+* area compensates the loop.
+xm9   vptat dc8   n1    vss  sg13_lv_nmos w=0.15u  l=30u
+
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+* sk is held high in sleep and pulls the mirror gate down at wake. The
+* cascode bias discharges it once current flows, and no current remains.
+xskr  sk    en    vdda  vdda sg13_hv_pmos w=0.3u   l=1u
+xskc  sk    vdda  cap_cmim w=6u l=6u
+xskd  sk    ycas  vss   vss  sg13_hv_nmos w=1u     l=0.45u
+xsu   pg    sk    xsen  vss  sg13_hv_nmos w=0.3u   l=1u
+xsen  xsen  en    vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
+
+* ---------------------------------------------------------------------------
+* Sleep clamps
+* ---------------------------------------------------------------------------
+xcg1  g1    enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
+xcg2  g2    enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
+xcy   ycas  enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
+xcy2  ycas2 enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
+xcz   ytop  enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
+xco   vptat enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+cw_vdda  vdda  vss 3f
+cw_en    en    vss 3f
+cw_enb   enb   vss 5f
+cw_vptat vptat vss 4f
+cw_vsw   vsw   vss 8f
+cw_pg    pg    vss 10f
+cw_pas   pas   vss 2f
+cw_pbs   pbs   vss 2f
+cw_pcs   pcs   vss 2f
+cw_pds   pds   vss 2f
+cw_pys   pys   vss 2f
+cw_pxs   pxs   vss 2f
+cw_pzs   pzs   vss 2f
+cw_dc1   dc1   vss 3f
+cw_dc2   dc2   vss 2f
+cw_dc7   dc7   vss 3f
+cw_dc8   dc8   vss 3f
+cw_d1    d1    vss 2f
+cw_d2    d2    vss 2f
+cw_d7    d7    vss 2f
+cw_d8    d8    vss 2f
+cw_g1    g1    vss 4f
+cw_g2    g2    vss 4f
+cw_n1    n1    vss 5f
+cw_ycas  ycas  vss 5f
+cw_ycas2 ycas2 vss 4f
+cw_ytop  ytop  vss 3f
+cw_sk    sk    vss 3f
+cw_xsen  xsen  vss 2f
+.ends ptat_core
