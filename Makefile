@@ -64,9 +64,10 @@ $(GATES): build/synth/bertemp_seq.json bertemp/netlist.py
 # ----------------------------------------------------------------------------
 
 convert: all
-	signoff sim signoff/bertemp.toml convert --corner tt
+	signoff sim signoff/bertemp.toml convert --corner tt --samples 0
 
 pytest:
+	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet pytest
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

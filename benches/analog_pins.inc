@@ -2,8 +2,9 @@
 * analog_pins.inc    Analog section with supplies and control cells
 * ----------------------------------------------------------------------------
 
-* Expects parameters gain_code, t_enable and t_release. The control signals
-* come through kit cells, as they do from the sequencer.
+* Expects the parameters gain_code and t_enable, and a source rst_source for
+* the ramp reset. The control signals come through kit cells, as they do from
+* the sequencer.
 
 * supplies
 vdda vdda 0 {vdd}
@@ -14,9 +15,8 @@ iref 0 iref 100n
 rref iref 0 1g
 cref iref 0 1p
 
-* enable and ramp release, 2 ns edges through 1 kohm
+* enable and ramp reset, 2 ns edges through 1 kohm
 ven  en_source  0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
-vrst rst_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+2n} 0)
 ren  en_source  en_pin  1k
 rrst rst_source rst_pin 1k
 xaen  aen      en_pin  vddd 0 sg13g2_buf_1

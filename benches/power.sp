@@ -6,9 +6,11 @@ Bertemp conversion power
 .include circuits/bertemp_analog.sp
 .include build/synth/bertemp_seq_gates.sp
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+* supplies, ramped from zero
+* The operating point of the kit-cell sequencer with its flip-flops in unknown
+* states did not converge, so the run powers up from 0 V instead.
+vdda vdda 0 pwl(0 0 0.2u {vdd})
+vddd vddd 0 pwl(0 0 0.2u {vdd})
 
 * reference current, with its source impedance
 iref 0 iref 100n
@@ -34,8 +36,9 @@ rg3 high_source gain3 1k
 rg4 0 gain4 1k
 roffset offset_pin 0 1k
 
-* sequencer, synthesised on kit cells
-xseq clk en start trip_logic
+* clock root and sequencer, synthesised on kit cells
+xclk_root clk_core clk vddd 0 sg13g2_buf_4
+xseq clk_core en start trip_logic
 + offset_pin offset_pin offset_pin offset_pin offset_pin
 + offset_pin offset_pin offset_pin offset_pin offset_pin
 + aen_q ramp_rst_q done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
@@ -59,8 +62,9 @@ let t_from = t_release + 1u
 let t_to = t_from + 64 * 125n
 meas tran i_analog avg vdda#branch from=$&t_from to=$&t_to
 meas tran i_digital avg vddd#branch from=$&t_from to=$&t_to
-let analog_uw = -i_analog * v(vdda)[0] * 1e6
-let digital_uw = -i_digital * v(vddd)[0] * 1e6
+let last = length(time) - 1
+let analog_uw = -i_analog * v(vdda)[last] * 1e6
+let digital_uw = -i_digital * v(vddd)[last] * 1e6
 let power_uw = analog_uw + digital_uw
 echo "analog_uw = $&analog_uw"
 echo "digital_uw = $&digital_uw"

@@ -6,7 +6,8 @@ Bertemp power-down current
 .include circuits/bertemp_analog.sp
 
 * en never rises; the ramp stays in reset
-.param gain_code=15 t_enable=1 t_release=1
+.param gain_code=15 t_enable=1
+vrst rst_source 0 {vdd}
 .include benches/analog_pins.inc
 
 .control

@@ -7,7 +7,8 @@ Bertemp resolution over the gain-trim range
 
 * The comparator trips at gain code 0, the least gain. The other codes are
 * read where the ramp crosses their taps, which the comparator would see.
-.param gain_code=0 t_enable=0.5u t_release=20.5u
+.param gain_code=0 t_enable=0.5u
+vrst rst_source 0 pwl(0 {vdd} 20.5u {vdd} 20.502u 0)
 .include benches/analog_pins.inc
 
 .control

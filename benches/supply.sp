@@ -12,8 +12,9 @@ Bertemp supply sensitivity
 
 .control
 set num_threads=1
-save done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 xdut.ramp_rst xdut.trip
-stop when v(done) gt 0.5
+save xdut.done_s xdut.code0_s xdut.code1_s xdut.code2_s xdut.code3_s xdut.code4_s
++ xdut.code5_s xdut.code6_s xdut.code7_s xdut.code8_s xdut.code9_s xdut.ramp_rst xdut.trip
+stop when v(xdut.done_s) gt 0.5
 
 * one conversion at each supply extreme
 set runs = 0
@@ -23,14 +24,14 @@ foreach supply 1.08 1.32
   tran 20n 460u
 
   let last = length(time) - 1
-  if v(done)[last] lt 0.5
+  if v(xdut.done_s)[last] lt 0.5
     echo "error: done never rose at $supply V"
     quit 1
   end
   let code = 0
   let weight = 1
-  foreach bit code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-    let code = code + weight * (v($bit)[last] gt 0.5)
+  foreach bit xdut.code0_s xdut.code1_s xdut.code2_s xdut.code3_s xdut.code4_s xdut.code5_s xdut.code6_s xdut.code7_s xdut.code8_s xdut.code9_s
+    let code = code + weight * (v($bit)[last] gt v(xdut.done_s)[last] / 2)
     let weight = weight * 2
   end
   meas tran t_release when v(xdut.ramp_rst)=0.5 fall=1

@@ -48,33 +48,47 @@ rg4 g4 0 1k
 * copy current
 * ==================================================================
 * An identical 24-unit string across the copy's degeneration carries
-* exactly the copy current, whatever the corner and temperature.
+* exactly the copy current, whatever the corner and temperature. Its
+* units are left out of the mismatch draw, so it measures without error.
 btop  reptop 0 v = v(vdda)
 bbot  repbot 0 v = v(xvi.srcc)
-xrep01 reptop rep1  0 rppd w=0.5u l=49u b=0
-xrep02 rep1   rep2  0 rppd w=0.5u l=49u b=0
-xrep03 rep2   rep3  0 rppd w=0.5u l=49u b=0
-xrep04 rep3   rep4  0 rppd w=0.5u l=49u b=0
-xrep05 rep4   rep5  0 rppd w=0.5u l=49u b=0
-xrep06 rep5   rep6  0 rppd w=0.5u l=49u b=0
-xrep07 rep6   rep7  0 rppd w=0.5u l=49u b=0
-xrep08 rep7   rep8  0 rppd w=0.5u l=49u b=0
-xrep09 rep8   rep9  0 rppd w=0.5u l=49u b=0
-xrep10 rep9   rep10 0 rppd w=0.5u l=49u b=0
-xrep11 rep10  rep11 0 rppd w=0.5u l=49u b=0
-xrep12 rep11  rep12 0 rppd w=0.5u l=49u b=0
-xrep13 rep12  rep13 0 rppd w=0.5u l=49u b=0
-xrep14 rep13  rep14 0 rppd w=0.5u l=49u b=0
-xrep15 rep14  rep15 0 rppd w=0.5u l=49u b=0
-xrep16 rep15  rep16 0 rppd w=0.5u l=49u b=0
-xrep17 rep16  rep17 0 rppd w=0.5u l=49u b=0
-xrep18 rep17  rep18 0 rppd w=0.5u l=49u b=0
-xrep19 rep18  rep19 0 rppd w=0.5u l=49u b=0
-xrep20 rep19  rep20 0 rppd w=0.5u l=49u b=0
-xrep21 rep20  rep21 0 rppd w=0.5u l=49u b=0
-xrep22 rep21  rep22 0 rppd w=0.5u l=49u b=0
-xrep23 rep22  rep23 0 rppd w=0.5u l=49u b=0
-xrep24 rep23  repbot 0 rppd w=0.5u l=49u b=0
+xrep01 reptop rep1  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep02 rep1   rep2  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep03 rep2   rep3  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep04 rep3   rep4  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep05 rep4   rep5  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep06 rep5   rep6  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep07 rep6   rep7  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep08 rep7   rep8  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep09 rep8   rep9  0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep10 rep9   rep10 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep11 rep10  rep11 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep12 rep11  rep12 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep13 rep12  rep13 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep14 rep13  rep14 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep15 rep14  rep15 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep16 rep15  rep16 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep17 rep16  rep17 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep18 rep17  rep18 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep19 rep18  rep19 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep20 rep19  rep20 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep21 rep20  rep21 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep22 rep21  rep22 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep23 rep22  rep23 0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrep24 rep23  repbot 0 rppd w=0.5u l=49u b=0 mm_ok=0
+
+* ==================================================================
+* driver current
+* ==================================================================
+* The same measurement with a 6-unit string across the driver's degeneration.
+btopd reptopd 0 v = v(vdda)
+bbotd repbotd 0 v = v(xvi.srcd)
+xrepd1 reptopd repd1   0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrepd2 repd1   repd2   0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrepd3 repd2   repd3   0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrepd4 repd3   repd4   0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrepd5 repd4   repd5   0 rppd w=0.5u l=49u b=0 mm_ok=0
+xrepd6 repd5   repbotd 0 rppd w=0.5u l=49u b=0 mm_ok=0
 
 * ==================================================================
 * blocks
@@ -86,7 +100,7 @@ cvth  vth 0 10f
 
 .control
 set num_threads=1
-save i(vdda) i(via) i(bbot) v(r1top) v(vptat) v(vdda)
+save i(vdda) i(via) i(bbot) i(bbotd) v(r1top) v(vptat) v(vdda)
 
 * supply sensitivity at the corner's temperature
 dc vdda 1.08 1.32 0.24
@@ -116,6 +130,9 @@ echo "sink_ratio_lo_pct = $&ratio_lo"
 echo "sink_ratio_mid_pct = $&ratio_mid"
 echo "sink_ratio_hi_pct = $&ratio_hi"
 echo "sink_ratio_pct = $&ratio_worst"
+let copy = 100*(i(bbotd)/(4*i(bbot)) - 1)
+let copy_mid = copy[1]
+echo "copy_ratio_pct = $&copy_mid"
 
 * its change from -40 to 125 C at the corner's process and supply
 dc via 0.4 $ia_top $ia_step temp -40 125 165
@@ -127,6 +144,8 @@ let hot_mid = ratio_t[4]
 echo "sink_ratio_cold_pct = $&cold_mid"
 echo "sink_ratio_hot_pct = $&hot_mid"
 echo "sink_ratio_tc_pct = $&drift_worst"
+let drift_mid = hot_mid - cold_mid
+echo "sink_ratio_drift_pct = $&drift_mid"
 
 * wake-up and currents
 tran 5n 15u

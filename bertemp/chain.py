@@ -11,6 +11,7 @@ convert bench does.
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -146,3 +147,18 @@ def environment():
         }
     except KeyError as missing:
         raise ChainError(f"{missing.args[0]} is not set; run this through signoff") from None
+
+
+def report(values):
+    """Print figures as 'name = value', the form signoff reads."""
+    for name, value in values.items():
+        print(f"{name} = {value}")
+
+
+def run_command(main, failures):
+    """Run a command bench's main, turning an expected failure into exit 1."""
+    try:
+        sys.exit(main())
+    except failures as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -7,8 +7,6 @@ Run by signoff as a command bench: the corner's process and passives come in
 its header, and the supply of the readings is SIGNOFF_VDD.
 """
 
-import sys
-
 from bertemp import chain, trim
 
 TRIM_VDD = 1.2
@@ -48,16 +46,14 @@ def main():
 
     for name, code in runs:
         print(f"# {name}: code {code}")
-    print(f"gain_code = {result.gain}")
-    print(f"offset_code = {result.offset}")
-    print(f"slope_read = {result.slope_read:.4f}")
-    print(f"abs_error_c = {abs(worst(errors)):.3f}")
+    chain.report({
+        "gain_code": result.gain,
+        "offset_code": result.offset,
+        "slope_read": f"{result.slope_read:.4f}",
+        "abs_error_c": f"{abs(worst(errors)):.3f}",
+    })
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (chain.ChainError, trim.TrimError) as failure:
-        print(f"error: {failure}", file=sys.stderr)
-        sys.exit(1)
+    chain.run_command(main, (chain.ChainError, trim.TrimError))

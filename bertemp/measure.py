@@ -53,26 +53,55 @@ def value_at(times, values, when):
     return values[index - 1] + share * (values[index] - values[index - 1])
 
 
-def slope_settle_time(times, values, start, window, final_span, band):
-    """Time from start until the slope of a ramp stays within band of its final slope.
+def windows(times, gate, level):
+    """(start, end) of every span where gate lies below level, complete spans only."""
+    spans, start = [], None
+    for index in range(1, len(times)):
+        before, after = gate[index - 1], gate[index]
+        if before >= level > after:
+            share = (level - before) / (after - before)
+            start = times[index - 1] + share * (times[index] - times[index - 1])
+        elif before < level <= after and start is not None:
+            share = (level - before) / (after - before)
+            spans.append((start, times[index - 1] + share * (times[index] - times[index - 1])))
+            start = None
+    return spans
 
-    The slope is taken over `window` seconds, stepped by half a window, and the
-    final slope over the last `final_span` seconds of the record.
+
+def ramp_slope(times, values, start, end):
+    """Least-squares slope of values between start and end."""
+    points = [(t, v) for t, v in zip(times, values) if start <= t <= end]
+    if len(points) < 3:
+        raise MeasureError(f"fewer than 3 points from {start} to {end}")
+    mean_t = sum(t for t, _ in points) / len(points)
+    mean_v = sum(v for _, v in points) / len(points)
+    spread = sum((t - mean_t) ** 2 for t, _ in points)
+    return sum((t - mean_t) * (v - mean_v) for t, v in points) / spread
+
+
+def current_settle_time(times, ramp, gate, level, start, skip, final_count, band):
+    """Time from start until the charging current stays within band of its final value.
+
+    The current is read as the slope of the ramp in each span where gate is
+    low (the reset released), less `skip` seconds at the span's start and a
+    tenth of that at its end. The final value is the mean of the last
+    final_count spans. The result is the end of the first span from which
+    every span lies within band, so it is late by up to one span period.
     """
-    end = times[-1]
-    if end - start < final_span + window:
-        raise MeasureError("the record is too short for its final slope")
-    final = (value_at(times, values, end) - value_at(times, values, end - final_span)) / final_span
-    if final == 0:
-        raise MeasureError("the ramp has no final slope")
-    last_outside = None
-    step = window / 2
-    count = int((end - final_span - start - window) / step) + 1
-    for index in range(count):
-        left = start + index * step
-        slope = (value_at(times, values, left + window) - value_at(times, values, left)) / window
+    spans = [(begin + skip, end - skip / 10) for begin, end in windows(times, gate, level)
+             if begin >= start - skip and end - begin > 2 * skip]
+    if len(spans) < final_count + 2:
+        raise MeasureError(f"{len(spans)} ramp spans, too few to judge settling")
+    slopes = [ramp_slope(times, ramp, begin, end) for begin, end in spans]
+    final = sum(slopes[-final_count:]) / final_count
+    if final <= 0:
+        raise MeasureError("the ramp does not rise")
+    settled_from = None
+    for (_, end), slope in zip(spans, slopes):
         if abs(slope / final - 1) > band:
-            last_outside = left + window
-    if last_outside is None:
-        return 0.0
-    return last_outside - start
+            settled_from = None
+        elif settled_from is None:
+            settled_from = end
+    if settled_from is None or settled_from > spans[-final_count][1]:
+        raise MeasureError("the charging current does not settle within the record")
+    return max(settled_from - start, 0.0)

@@ -3,20 +3,18 @@
 # ----------------------------------------------------------------------------
 """Wake-up of the whole chain at one corner and temperature.
 
-The charging current is read from the slope of a ramp that starts with
-enable. The first code of an ordinary conversion is compared with the code
+The charging current is read from the slopes of short ramps, released and
+reset again and again from enable on. The first code of an ordinary conversion is compared with the code
 of a conversion whose wake phase is ten times longer, built from the same
 sequencer source with WAKE_CYCLES = 1600.
 """
-
-import sys
 
 from bertemp import chain, measure
 
 SETTLE_DECK = chain.ROOT / "benches" / "wakeup_settle.sp"
 SETTLE_BAND = 0.005
-SLOPE_WINDOW = 0.5e-6
-FINAL_SPAN = 5e-6
+SPAN_SKIP = 0.3e-6
+FINAL_SPANS = 3
 
 
 def main():
@@ -25,26 +23,25 @@ def main():
     temp, vdd = corner["temp"], corner["vdd"]
 
     deck = chain.deck_from(SETTLE_DECK, header, netlist, temp, vdd,
-                           {"gain_code": 15, "t_enable": "1u", "t_release": "1u"})
+                           {"gain_code": 15, "t_enable": "1u"})
     chain.run_deck(deck, folder, "settle")
-    times, (ramp, enable) = measure.read_wrdata(folder / "wakeup_settle.txt", 2)
+    times, (ramp, enable, reset) = measure.read_wrdata(folder / "wakeup_settle.txt", 3)
     t_enable = measure.crossing(times, enable, vdd / 2)
-    settle = measure.slope_settle_time(times, ramp, t_enable, SLOPE_WINDOW, FINAL_SPAN, SETTLE_BAND)
+    settle = measure.current_settle_time(times, ramp, reset, vdd / 2, t_enable,
+                                         SPAN_SKIP, FINAL_SPANS, SETTLE_BAND)
 
     first = chain.convert(header, netlist, folder, "first", temp, vdd, 15, 0, "normal")
     settled = chain.convert(header, netlist, folder, "settled", temp, vdd, 15, 0, "wake1600")
 
-    print(f"settle_us = {settle * 1e6:.3f}")
-    print(f"first_code = {first.code}")
-    print(f"settled_code = {settled.code}")
-    print(f"first_code_step = {abs(first.code - settled.code)}")
-    print(f"first_code_lsb = {abs(first.ramp_counts - settled.ramp_counts):.4f}")
+    chain.report({
+        "settle_us": f"{settle * 1e6:.3f}",
+        "first_code": first.code,
+        "settled_code": settled.code,
+        "first_code_step": abs(first.code - settled.code),
+        "first_code_lsb": f"{abs(first.ramp_counts - settled.ramp_counts):.4f}",
+    })
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (chain.ChainError, measure.MeasureError) as failure:
-        print(f"error: {failure}", file=sys.stderr)
-        sys.exit(1)
+    chain.run_command(main, (chain.ChainError, measure.MeasureError))

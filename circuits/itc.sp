@@ -7,11 +7,12 @@
 * ----------------------------------------------------------------------------
 * Ramp capacitor
 * ----------------------------------------------------------------------------
-* Four equal units, 4 x 681 um^2 = 2,725 um^2, about 4.1 pF
-xcr1     vramp  vss  cap_cmim w=26.1u l=26.1u
-xcr2     vramp  vss  cap_cmim w=26.1u l=26.1u
-xcr3     vramp  vss  cap_cmim w=26.1u l=26.1u
-xcr4     vramp  vss  cap_cmim w=26.1u l=26.1u
+* Four equal units, 4 x 662 um^2 = 2,648 um^2, about 3.97 pF. Sized on the
+* whole chain to put tt at 1.02 of 2 counts/K, midway in the trim range.
+xcr1     vramp  vss  cap_cmim w=25.73u l=25.73u
+xcr2     vramp  vss  cap_cmim w=25.73u l=25.73u
+xcr3     vramp  vss  cap_cmim w=25.73u l=25.73u
+xcr4     vramp  vss  cap_cmim w=25.73u l=25.73u
 
 * ----------------------------------------------------------------------------
 * Reset switch

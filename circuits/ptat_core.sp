@@ -35,30 +35,34 @@ xmy2  ycas2 ycas2 n1    vss  sg13_hv_nmos w=8u     l=1u
 xmz   ytop  ytop  vptat vss  sg13_hv_nmos w=1u     l=1u
 
 * ---------------------------------------------------------------------------
-* Cell 1, K = 19 x 3.9
+* Cell 1, K = 21.5 x 3.9
 * ---------------------------------------------------------------------------
 * M1 stays above 80 nA/sq at ff, 125 C so that g1 is not driven below vss.
 xm1   d1    g1    vss   vss  sg13_lv_nmos w=2.5u   l=1u    ng=2
-xm2   d2    g1    n1    vss  sg13_lv_nmos w=47.5u  l=1u    ng=38
+xm2   d2    g1    n1    vss  sg13_lv_nmos w=53.75u l=1u    ng=43
 * cascodes scaled like M1 and M2, so that Vds1 = Vds2
 xmc1  dc1   ycas  d1    vss  sg13_lv_nmos w=1.25u  l=0.5u  ng=2
-xmc2  dc2   ycas  d2    vss  sg13_lv_nmos w=23.75u l=0.5u  ng=38
-xmc3  pg    ytop  dc2   vss  sg13_lv_nmos w=23.75u l=0.5u  ng=38
-* level shift: M1 gate sits 0.2 to 0.5 V below its drain, about 4 nA
-xpd1  g1    g1    dc1   dc1  sg13_lv_pmos w=0.15u  l=10u
-xms1  g1    g1    vss   vss  sg13_lv_nmos w=0.3u   l=5u
+xmc2  dc2   ycas  d2    vss  sg13_lv_nmos w=26.875u l=0.5u ng=43
+xmc3  pg    ytop  dc2   vss  sg13_lv_nmos w=26.875u l=0.5u ng=43
+* Level shift. xms1 takes a share of the M1 branch that falls with
+* temperature, so the current ratio drops at cold. With xms2 in cell 2 this
+* cancels the offset of about 23 K times the slope that a stacked pair shows
+* on this kit. Most of the correction sits in cell 2, where the gate node
+* is lighter and start-up rings less.
+xpd1  g1    g1    dc1   dc1  sg13_lv_pmos w=0.3u   l=5u
+xms1  g1    g1    vss   vss  sg13_lv_nmos w=0.45u  l=5u
 * sets the loop current, 0.26 uA through about 450 kohm
 xr1   n1    vss   vss   rppd w=0.5u   l=87u   b=9
 
 * ---------------------------------------------------------------------------
-* Cell 2, K = 19 x 3.9
+* Cell 2, K = 21.5 x 3.9
 * ---------------------------------------------------------------------------
 xm7   d7    g2    n1    vss  sg13_lv_nmos w=5u     l=1u    ng=4
-xm8   d8    g2    vptat vss  sg13_lv_nmos w=95u    l=1u    ng=76
+xm8   d8    g2    vptat vss  sg13_lv_nmos w=107.5u l=1u    ng=86
 xmc7  dc7   ycas2 d7    vss  sg13_lv_nmos w=2.5u   l=0.5u  ng=4
-xmc8  dc8   ycas2 d8    vss  sg13_lv_nmos w=47.5u  l=0.5u  ng=76
-xpd2  g2    g2    dc7   dc7  sg13_lv_pmos w=0.15u  l=10u
-xms2  g2    g2    n1    vss  sg13_lv_nmos w=0.3u   l=2.5u
+xmc8  dc8   ycas2 d8    vss  sg13_lv_nmos w=53.75u l=0.5u  ng=86
+xpd2  g2    g2    dc7   dc7  sg13_lv_pmos w=0.3u   l=5u
+xms2  g2    g2    n1    vss  sg13_lv_nmos w=1.6u   l=2.5u
 
 * ---------------------------------------------------------------------------
 * Output sink

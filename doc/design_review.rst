@@ -3,9 +3,10 @@ Design review
 =============
 
 The architecture was reviewed before design work against the requirements
-alone. Each case below was worked by hand through the plan at its worst
-corner, with real loads, and the plan was changed where it failed. The table
-gives the case, its severity, the fix, and the row or test that covers it.
+alone. Each case below was worked through the architecture at its worst
+corner, with real loads, and the architecture was changed where it failed.
+The table gives the case, its severity, the fix, and the row or test that
+covers it.
 Rows named here are specification rows of ``signoff/bertemp.toml``. A row that
 is not met yet stands in ``signoff/pending`` with its best figure.
 
@@ -109,7 +110,59 @@ is not met yet stands in ``signoff/pending`` with its best figure.
      - Unused state codes, an asynchronous reset release and no recovery from
        a stopped clock.
      - Minor
-     - Every state code is used and a default returns to IDLE, aen is decoded
-       from WAKE and COUNT only, en is released synchronously, and en low
-       recovers a stopped clock.
+     - Every state code is used and a default returns to IDLE, aen is a
+       register set in WAKE and COUNT (held one clock into DONE so the code
+       settles before the bias is cut), en is released synchronously, and en
+       low recovers a stopped clock.
      - ``logic_reset`` (pending), ``logic_bench`` (pending)
+
+A second reading of the architecture against the specification found the
+cases below. They are entered as they held for the architecture, with the
+state of each.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Noise is missing from the error budget. Shot noise of the loop devices
+       over a 75 µs ramp is about 0.05 % rms of the count, and the slope comes
+       from two single readings, about 1.1 °C at three sigma before mirror and
+       flicker noise. Transient devices are silent in ngspice, so no row sees
+       it.
+     - Serious
+     - Average at least 16 conversions for each trim reading, keeping the
+       fraction (the trim procedure accepts lists of codes), and add a noise
+       term estimated from .noise to the budget. The noise estimate is not
+       made yet.
+     - ``signoff/pending`` (review-noise), ``tests/test_trim.py`` for the
+       averaged readings
+   * - S2
+     - The first-code row can pass by comparing two identical wake-ups: every
+       conversion starts from sleep, so a later conversion is no settled
+       reference.
+     - Serious
+     - The settled code comes from a conversion of the same netlist whose
+       wake phase is 1,600 cycles, from the same RTL built with
+       WAKE_CYCLES = 1600.
+     - ``wakeup_first_code``
+   * - S3
+     - done stays high for up to three clocks after start, so a controller that
+       waits for done high right after start reads the previous code.
+     - Minor
+     - State in the pin table that done falls within three clocks of start
+       and must be seen low before the next high is taken, and test that
+       sequence in the logic bench. Neither is built yet.
+     - ``signoff/pending`` (review-done-after-start)
+   * - S4
+     - With en tied high the sequencer is never reset and can power up in DONE
+       with a false code.
+     - Minor
+     - State in the pin table that en must be held low until both supplies
+       are in range and must not be tied high. Not written yet.
+     - ``signoff/pending`` (review-en-at-power-up)

@@ -58,6 +58,8 @@ module bertemp_seq #(
   assign trip_sync  = trip_pipe[1];
 
   // State machine
+  // aen and ramp_rst follow the state one clock late on leaving COUNT, so the
+  // code and done settle at the pins before the ramp is reset and the bias cut.
   state_t             state, state_next;
   logic        [10:0] elapsed;
   logic signed [12:0] acc;
@@ -85,8 +87,8 @@ module bertemp_seq #(
       done     <= 1'b0;
     end else begin
       state    <= state_next;
-      aen      <= (state_next == WAKE) || (state_next == COUNT);
-      ramp_rst <= (state_next != COUNT);
+      aen      <= (state_next == WAKE) || (state_next == COUNT) || (state == COUNT);
+      ramp_rst <= (state_next != COUNT) && (state != COUNT);
       done     <= (state_next == DONE);
     end
   end

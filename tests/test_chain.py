@@ -65,3 +65,20 @@ def test_worst_error_in_both_orders():
 def test_figure_names():
     assert error_bench.figure_name(-40.0) == "error_m40_c"
     assert error_bench.figure_name(125.0) == "error_125_c"
+
+
+def test_report_prints_readable_figures(capsys):
+    chain.report({"abs_error_c": "1.500", "gain_code": 13})
+    assert capsys.readouterr().out == "abs_error_c = 1.500\ngain_code = 13\n"
+    assert chain.figures("abs_error_c = 1.500\ngain_code = 13\n", ["abs_error_c"]) == {"abs_error_c": 1.5}
+
+
+def test_command_exits_one_on_failure():
+    def failing():
+        raise ChainError("no code")
+    with pytest.raises(SystemExit) as stop:
+        chain.run_command(failing, (ChainError,))
+    assert stop.value.code == 1
+    with pytest.raises(SystemExit) as stop:
+        chain.run_command(lambda: 0, (ChainError,))
+    assert stop.value.code == 0

@@ -10,47 +10,86 @@ from bertemp import measure
 from bertemp.measure import MeasureError
 
 
-def settling_ramp(tau, start=1e-6, end=41e-6, step=10e-9):
-    """Capacitor voltage for a current I0 (1 - exp(-t/tau)) from start."""
-    times, values = [], []
+def sampled_current(tau, start=1e-6, end=61e-6, step=10e-9, period=2e-6, low=1.5e-6,
+                    error=0.05, drift=0.0):
+    """Short ramps of a current I0 (1 - error exp(-t/tau)), reset between them.
+
+    drift adds a slope that grows with the ramp voltage, which a settling
+    measure must not take for settling.
+    """
+    times, ramp, gate = [], [], []
+    voltage = 0.0
     count = int(round(end / step))
     for index in range(count + 1):
         t = index * step
-        elapsed = max(0.0, t - start)
-        values.append(elapsed - tau * (1 - math.exp(-elapsed / tau)) if tau else elapsed)
+        phase = (t - start) % period if t >= start else None
+        released = phase is not None and phase < low
+        if released:
+            elapsed = t - start
+            current = 1.0 - (error * math.exp(-elapsed / tau) if tau else 0.0)
+            voltage += (current + drift * voltage) * step * 1e3
+        else:
+            voltage = 0.0
         times.append(t)
-    return times, values
+        ramp.append(voltage)
+        gate.append(0.0 if released else 1.2)
+    return times, ramp, gate
 
 
-@pytest.mark.parametrize("tau", [0.5e-6, 1e-6, 2e-6])
+def settle(times, ramp, gate, start=1e-6):
+    return measure.current_settle_time(times, ramp, gate, 0.6, start, 0.3e-6, 3, 0.005)
+
+
+@pytest.mark.parametrize("tau", [1e-6, 2e-6, 4e-6])
 def test_settle_of_exponential_current(tau):
-    times, values = settling_ramp(tau)
-    settle = measure.slope_settle_time(times, values, 1e-6, 0.5e-6, 5e-6, 0.005)
-    # I within 0.5 % after tau*ln(200); the window adds up to one window
-    assert tau * math.log(200) - 0.1e-6 <= settle <= tau * math.log(200) + 0.6e-6
+    # 5 % initial error falls inside 0.5 % after tau*ln(10). Spans are 2 us
+    # apart and the reading is a span's end, so it is late by up to 3.5 us.
+    result = settle(*sampled_current(tau))
+    assert tau * math.log(10) <= result <= tau * math.log(10) + 3.5e-6
 
 
-def test_settle_doubles_with_time_constant():
-    short = measure.slope_settle_time(*settling_ramp(1e-6), 1e-6, 0.5e-6, 5e-6, 0.005)
-    long = measure.slope_settle_time(*settling_ramp(2e-6), 1e-6, 0.5e-6, 5e-6, 0.005)
-    assert 1.7 < long / short < 2.3
+def test_settle_grows_with_time_constant():
+    short = settle(*sampled_current(2e-6))
+    long = settle(*sampled_current(4e-6))
+    assert 1.4 < long / short < 2.8
 
 
-def test_ideal_ramp_settles_at_once():
-    times, values = settling_ramp(0.0)
-    assert measure.slope_settle_time(times, values, 1e-6, 0.5e-6, 5e-6, 0.005) == 0.0
+def test_steady_current_settles_in_first_span():
+    assert settle(*sampled_current(0.0)) < 1.6e-6
+
+
+def test_voltage_dependence_is_not_settling():
+    assert settle(*sampled_current(0.0, drift=2.0)) < 1.6e-6
+
+
+def test_current_still_moving_at_end_fails():
+    with pytest.raises(MeasureError):
+        settle(*sampled_current(30e-6, error=0.5))
 
 
 def test_flat_record_fails():
-    times = [i * 1e-7 for i in range(500)]
+    times = [i * 1e-8 for i in range(6000)]
+    gate = [0.0 if (t % 2e-6) < 1.5e-6 else 1.2 for t in times]
     with pytest.raises(MeasureError):
-        measure.slope_settle_time(times, [0.0] * 500, 1e-6, 0.5e-6, 5e-6, 0.005)
+        settle(times, [0.0] * 6000, gate)
 
 
-def test_short_record_fails():
-    times, values = settling_ramp(1e-6, end=5e-6)
+def test_record_without_spans_fails():
+    times, ramp, _ = sampled_current(1e-6)
     with pytest.raises(MeasureError):
-        measure.slope_settle_time(times, values, 1e-6, 0.5e-6, 5e-6, 0.005)
+        settle(times, ramp, [1.2] * len(times))
+
+
+def test_windows_find_low_spans():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    gate = [1.0, 1.0, 0.0, 0.0, 1.0, 0.0, 0.0]
+    assert measure.windows(times, gate, 0.5) == [(1.5, 3.5)]
+
+
+def test_ramp_slope_sign_and_size():
+    times = [i * 1e-7 for i in range(20)]
+    assert measure.ramp_slope(times, [2e3 * t for t in times], 0, 2e-6) == pytest.approx(2e3)
+    assert measure.ramp_slope(times, [-2e3 * t for t in times], 0, 2e-6) == pytest.approx(-2e3)
 
 
 def test_crossing_edges():
