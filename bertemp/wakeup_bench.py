@@ -4,9 +4,9 @@
 """Wake-up of the whole chain at one corner and temperature.
 
 The charging current is read from the slopes of short ramps, released and
-reset again and again from enable on. The first code of an ordinary conversion is compared with the code
-of a conversion whose wake phase is ten times longer, built from the same
-sequencer source with WAKE_CYCLES = 1600.
+reset again and again from enable on. The first code of an ordinary
+conversion is compared with the code of a conversion whose wake phase is ten
+times longer, built from the same sequencer source with WAKE_CYCLES = 1600.
 """
 
 from bertemp import chain, measure

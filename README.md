@@ -2,8 +2,7 @@
 
 Bertemp is a die-temperature sensor hard macro for power-management chips on
 IHP SG13G2. It converts the die temperature to a 10-bit code of 0.5 °C per LSB
-after a two-point trim (code = 2·T + 256), draws about 17 µW while it converts,
-and sleeps between conversions. Two cascaded weak-inversion PTAT cells give a
+after a two-point trim (code = 2·T + 256), and sleeps between conversions. Two cascaded weak-inversion PTAT cells give a
 voltage proportional to absolute temperature, an op-amp and an rppd resistor
 turn it into a current, a translinear loop takes its reciprocal, and that
 current charges a MIM capacitor until a comparator trips at a threshold set by
@@ -41,7 +40,7 @@ models. No layout is drawn yet, so no figure is from an extracted layout.
 | wakeup_settle | ≤ 20 µs | 5.5 to 7.5 | every corner, -40 and 125 °C | met |
 | wakeup_first_code | ≤ 1 LSB | 0.000 | every corner, -40 and 125 °C | met |
 | supply_sensitivity | ≤ 1 LSB | 0.70 to 0.80 | every corner, 25 °C | met |
-| power | ≤ 30 µW | POWER_FIGURE | tt | POWER_STATE |
+| power | ≤ 30 µW | not measured, the kit-cell sequencer stalls the simulator | tt | pending |
 | powerdown_current | ≤ 200 nA | 50.6 | ff_hot | met |
 | opamp_phase_margin | ≥ 55° | 70.0 to 84.2 | every corner | met |
 | ptat_startup | ≤ 5 µs | 3.36 to 4.64 | every corner | met |
@@ -50,9 +49,9 @@ models. No layout is drawn yet, so no figure is from an extracted layout.
 | logic_bench, logic_reset | 0 failures | not built | | pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0 ns, 0 | not built | | pending |
 
-The figures come from `signoff run signoff/bertemp.toml` on 2026-12-23
-(report in `build/signoff/bertemp/report.json`), except power, which comes
-from `signoff sim signoff/bertemp.toml power --corner tt` of the same day.
+The figures come from `signoff run signoff/bertemp.toml` on 2026-12-23,
+the run of `.ci/run` recorded below (report in
+`build/signoff/bertemp/report.json`).
 
 A row marked pending is listed with its reason in `signoff/pending`, which CI
 prints.
@@ -75,7 +74,9 @@ compiler, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-TIMING_TEXT
+One whole-chain conversion at tt takes 24.4 s of CPU on one core (measured
+here with `/usr/bin/time ngspice -b` on the deck that `signoff run` wrote for
+convert at tt). CI_WALL_TEXT
 
 ## 4 Verification
 

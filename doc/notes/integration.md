@@ -60,3 +60,12 @@ tried with reltol 1e-3. With the analog section attached, the state register
 then missed the one-cycle start pulse and the sequencer never left IDLE,
 while the same netlist alone ran correctly. At reltol 1e-4 the transition is
 taken, so the power bench keeps the common tolerance.
+
+**Power bench stalls during counting.** With the root buffer in place and
+trapezoidal integration, the synthesised sequencer on kit cells runs through
+wake-up but stops with "timestep too small" at the clock pin 1.8 µs into
+counting (23.6 µs), before the 64-cycle window closes. A 5 ns step limit
+(5.0 µs), trapezoidal damping xmu = 0.45 (17.2 µs), a 10 fF wire load on the
+clock pin (20.4 µs) and a smooth tanh clock edge (during the supply ramp)
+stopped earlier. Runs with backward Euler (Gear of order 1) were still
+running after 30 minutes of CPU when the row was listed as pending.
