@@ -76,7 +76,9 @@ off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 One whole-chain conversion at tt takes 24.4 s of CPU on one core (measured
 here with `/usr/bin/time ngspice -b` on the deck that `signoff run` wrote for
-convert at tt). CI_WALL_TEXT
+convert at tt). The whole of `.ci/run` on a clean clone
+took 29 minutes of wall time on this 8-core machine (73 minutes of CPU), most
+of it the power bench, which runs 22 minutes on one core before it stalls.
 
 ## 4 Verification
 

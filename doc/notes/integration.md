@@ -67,5 +67,6 @@ wake-up but stops with "timestep too small" at the clock pin 1.8 µs into
 counting (23.6 µs), before the 64-cycle window closes. A 5 ns step limit
 (5.0 µs), trapezoidal damping xmu = 0.45 (17.2 µs), a 10 fF wire load on the
 clock pin (20.4 µs) and a smooth tanh clock edge (during the supply ramp)
-stopped earlier. Runs with backward Euler (Gear of order 1) were still
-running after 30 minutes of CPU when the row was listed as pending.
+stopped earlier. Runs with backward Euler (Gear of order 1) were stopped
+unfinished after an hour of CPU, which is too long for CI in any case. The
+power row stays pending until the run completes.
