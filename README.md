@@ -85,9 +85,10 @@ of it the power bench, which runs 22 minutes on one core before it stalls.
 The whole-chain benches run the analog blocks as transistors with the
 sequencer in d_cosim (Verilator). Every signal between the sequencer and the
 analog side passes a kit standard cell. The 8 MHz clock reaches no analog
-block and is fed to the sequencer as a logic signal, because a kit cell
-switching on every clock edge made one conversion take about 11 minutes of
-CPU instead of 25 s. The power bench keeps the real clock, through 500 Ω with
+block and is fed to the sequencer as a logic signal. With a kit cell
+switching on every clock edge, the first 5 µs of the tt conversion took 33 s
+of CPU, against 6 s without that cell, and a whole conversion with the logic
+clock takes 24.4 s. The power bench keeps the real clock, through 500 Ω with
 2 ns edges, into the synthesised sequencer on kit-cell transistors.
 
 The benches are listed below.
