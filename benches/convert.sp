@@ -16,9 +16,8 @@ save xdut.done_s xdut.code0_s xdut.code1_s xdut.code2_s xdut.code3_s xdut.code4_
 + xdut.code5_s xdut.code6_s xdut.code7_s xdut.code8_s xdut.code9_s temp_c xdut.ramp_rst xdut.trip
 
 * The run stops as the sequencer raises done, and the code is read at the
-* sequencer's outputs. The same clock edge drops aen, and the power-down that
-* follows stalled the transient at 105 and 125 C, so it is not simulated here.
-* 460 us covers the time-out after the long wake.
+* sequencer's outputs. aen falls one clock later, so the power-down is not
+* simulated here. 460 us covers the time-out after the long wake.
 stop when v(xdut.done_s) gt 0.5
 tran 20n 460u
 

@@ -2,9 +2,6 @@
 # measure.py    Waveform measurements for the command benches
 # ----------------------------------------------------------------------------
 
-from bisect import bisect_left
-
-
 class MeasureError(ValueError):
     """A waveform cannot give the figure asked for."""
 
@@ -41,16 +38,6 @@ def crossing(times, values, level, rising=True):
             share = (level - before) / (after - before)
             return times[index - 1] + share * (times[index] - times[index - 1])
     raise MeasureError(f"the waveform never crosses {level} {'rising' if rising else 'falling'}")
-
-
-def value_at(times, values, when):
-    if not times[0] <= when <= times[-1]:
-        raise MeasureError(f"{when} lies outside {times[0]} to {times[-1]}")
-    index = bisect_left(times, when)
-    if times[index] == when:
-        return values[index]
-    share = (when - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def windows(times, gate, level):
