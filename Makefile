@@ -11,11 +11,12 @@ STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 RTL      := rtl/bertemp_seq.sv rtl/bertemp_seq_cosim.sv
 COSIM    := build/cosim/bertemp_seq.so build/cosim/bertemp_seq_wake1600.so
 GATES    := build/synth/bertemp_seq_gates.sp
+LAYOUT   := build/layout/ptat_core.gds
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all convert test pytest signoff clean
+.PHONY: all layout convert test pytest signoff clean
 
-all: $(COSIM) $(GATES)
+all: $(COSIM) $(GATES) $(LAYOUT)
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -53,11 +54,50 @@ build/synth/bertemp_seq.json: rtl/bertemp_seq.sv
 	    -p "abc -liberty $(STDCELL_LIB)" \
 	    -p "opt_clean" \
 	    -p "stat -liberty $(STDCELL_LIB)" \
+	    -p "write_verilog -noattr build/synth/bertemp_seq_gates.v" \
 	    -p "write_json $@"
 
 $(GATES): build/synth/bertemp_seq.json bertemp/netlist.py
 	$(PYTHON) -m bertemp.netlist $< $(STDCELL_SPICE) --top bertemp_seq \
 	    --ports "clk en start trip offset aen ramp_rst done code" --output $@
+
+# ----------------------------------------------------------------------------
+# Drawn PTAT generator
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/ptat_core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	    klayout -zz -r layout/ptat_core.py -rd output=$@
+
+# ----------------------------------------------------------------------------
+# Block benches at crossed corners, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS        := ss_wcs_cold_lv,ff_bcs_hot_lv,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+CROSSING_BENCHES := startup bias opamp opamp_pm vi rstring recip itc comparator
+
+.PHONY: crossings
+
+# A bench that fails is recorded and the others still run, so the table
+# shows every failure at once.
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	    echo "== signoff sim benches/crossings.toml $$bench"; \
+	    date -u +%Y-%m-%dT%H:%M:%SZ > build/crossings/$$bench.start; \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
+	        --out build/crossings/$$bench -j 2 > build/crossings/$$bench.log 2>&1; \
+	    echo $$? > build/crossings/$$bench.status; \
+	done
+	$(PYTHON) -m bertemp.crossings build/crossings --output doc/corner_crossings.md
+
+# The committed picture of the core is made from the drawn GDS.
+doc/figures/ptat_core_layout.png: $(LAYOUT) layout/render.py
+	mkdir -p doc/figures
+	klayout -zz -r layout/render.py -rd gds=$(LAYOUT) -rd png=$@
 
 # ----------------------------------------------------------------------------
 # Main job and checks

@@ -6,7 +6,7 @@ Bias block testbench
 .param vout=0.7
 
 * supply and logic
-vdd   vdda  0     {vdd}
+vdd   vdda  0     pwl(0 {vdd} 1 {vdd})
 vstep step  0     pwl(0 0 2u 0 2.002u 1)
 vsel  sel   0     1
 ben   enin  0     v=v(vdda)*v(step)*v(sel)
@@ -20,12 +20,12 @@ rref  irefn 0     1g
 cref  irefn 0     1p
 
 * output loads
-vo1   o1    0     {vout}
-vo2   o2    0     {vout}
-vo3   o3    0     {vout}
-vo4   o4    0     {vout}
-vo5   o5    0     {vout}
-vo6   o6    0     {vout}
+vo1   o1    0     pwl(0 {vout} 1 {vout})
+vo2   o2    0     pwl(0 {vout} 1 {vout})
+vo3   o3    0     pwl(0 {vout} 1 {vout})
+vo4   o4    0     pwl(0 {vout} 1 {vout})
+vo5   o5    0     pwl(0 {vout} 1 {vout})
+vo6   o6    0     pwl(0 {vout} 1 {vout})
 
 xdut  vdda 0 en enb irefn o1 o2 o3 o4 o5 o6 bias
 
@@ -52,12 +52,31 @@ let i_rcp1_na = -1e9*i5
 let i_rcp2_na = -1e9*i6
 let idd_ua = -1e6*iavg
 let viref_mv = 1000*viref
-let out1 = abs(i(vo1)-i1) gt 0.005*abs(i1)
-let out5 = abs(i(vo5)-i5) gt 0.005*abs(i5)
-let settle_us = 1e6*(vecmax(out1*time)-2u)
-let settle5 = 1e6*(vecmax(out5*time)-2u)
-if settle5 > settle_us
-  let settle_us = settle5
+
+* settling from en, on 100 ns averages
+* Trapezoidal integration leaves a point-to-point alternation on the source
+* currents, several percent under mismatch, so single points are never
+* compared with the 0.5 % band.
+let settle_us = 0
+let tw = 2u
+while tw < 11.95u
+  let tw2 = tw + 100n
+  meas tran w1 avg i(vo1) from=$&tw to=$&tw2
+  meas tran w2 avg i(vo2) from=$&tw to=$&tw2
+  meas tran w3 avg i(vo3) from=$&tw to=$&tw2
+  meas tran w4 avg i(vo4) from=$&tw to=$&tw2
+  meas tran w5 avg i(vo5) from=$&tw to=$&tw2
+  meas tran w6 avg i(vo6) from=$&tw to=$&tw2
+  let miss = abs(w1/i1-1) gt 0.005
+  let miss = miss or (abs(w2/i2-1) gt 0.005)
+  let miss = miss or (abs(w3/i3-1) gt 0.005)
+  let miss = miss or (abs(w4/i4-1) gt 0.005)
+  let miss = miss or (abs(w5/i5-1) gt 0.005)
+  let miss = miss or (abs(w6/i6-1) gt 0.005)
+  if miss
+    let settle_us = 1e6*(tw2-2u)
+  end
+  let tw = tw2
 end
 echo "i_opamp_na = $&i_opamp_na"
 echo "i_vi_na = $&i_vi_na"
@@ -69,56 +88,71 @@ echo "idd_ua = $&idd_ua"
 echo "viref_mv = $&viref_mv"
 echo "settle_us = $&settle_us"
 set i1nom = "$&i1"
+set i4nom = "$&i4"
 set i5nom = "$&i5"
 set vddnom = "$&vddm"
 
-* outputs at 0.4 V and 0.9 V
-alterparam vout=0.4
-reset
-tran 5n 12u
-meas tran i1 avg i(vo1) from=11u to=12u
-meas tran i5 avg i(vo5) from=11u to=12u
+* outputs from 0.4 V to 0.9 V, block enabled from the operating point
+* Both points are read on a block that did not wake in the same run, so the
+* wake-up tail is not mistaken for output or supply sensitivity.
+alter @vstep[pwl] = [ 0 1 1 1 ]
+alter @vo1[pwl] = [ 0 0.4 2u 0.4 3u 0.9 ]
+alter @vo4[pwl] = [ 0 0.4 2u 0.4 3u 0.9 ]
+alter @vo5[pwl] = [ 0 0.4 2u 0.4 3u 0.9 ]
+tran 5n 22u
+meas tran i1 avg i(vo1) from=1u to=2u
+meas tran i4 avg i(vo4) from=1u to=2u
+meas tran i5 avg i(vo5) from=1u to=2u
+meas tran j1 avg i(vo1) from=21u to=22u
+meas tran j4 avg i(vo4) from=21u to=22u
+meas tran j5 avg i(vo5) from=21u to=22u
 let i_opamp_0v4_na = -1e9*i1
+let i_vth_0v4_na = -1e9*i4
 let i_rcp1_0v4_na = -1e9*i5
+let vout_pct = 100*abs((j1-i1)/$i1nom)
+let vout_vth_pct = 100*abs((j4-i4)/$i4nom)
+let vout_rcp1_pct = 100*abs((j5-i5)/$i5nom)
 echo "i_opamp_0v4_na = $&i_opamp_0v4_na"
+echo "i_vth_0v4_na = $&i_vth_0v4_na"
 echo "i_rcp1_0v4_na = $&i_rcp1_0v4_na"
-set i1low = "$&i1"
-set i5low = "$&i5"
-alterparam vout=0.9
-reset
-tran 5n 12u
-meas tran i1 avg i(vo1) from=11u to=12u
-meas tran i5 avg i(vo5) from=11u to=12u
-let vout_pct = 100*abs((i1-$i1low)/$i1nom)
-let vout_rcp1_pct = 100*abs((i5-$i5low)/$i5nom)
 echo "vout_pct = $&vout_pct"
+echo "vout_vth_pct = $&vout_vth_pct"
 echo "vout_rcp1_pct = $&vout_rcp1_pct"
 
-* supply 1.08 to 1.32 V, outputs at 0.7 V
-alterparam vout=0.7
-reset
-alter vdd dc=1.08
-tran 5n 12u
-meas tran i1 avg i(vo1) from=11u to=12u
-set i1low = "$&i1"
-alter vdd dc=1.32
-tran 5n 12u
-meas tran i1 avg i(vo1) from=11u to=12u
-let vsup_pct = 100*abs((i1-$i1low)/$i1nom)
+* supply from 1.08 V to 1.32 V, outputs at 0.7 V
+alter @vo1[pwl] = [ 0 0.7 1 0.7 ]
+alter @vo4[pwl] = [ 0 0.7 1 0.7 ]
+alter @vo5[pwl] = [ 0 0.7 1 0.7 ]
+alter @vdd[pwl] = [ 0 1.08 2u 1.08 3u 1.32 ]
+tran 5n 22u
+meas tran i1 avg i(vo1) from=1u to=2u
+meas tran i4 avg i(vo4) from=1u to=2u
+meas tran i5 avg i(vo5) from=1u to=2u
+meas tran j1 avg i(vo1) from=21u to=22u
+meas tran j4 avg i(vo4) from=21u to=22u
+meas tran j5 avg i(vo5) from=21u to=22u
+let vsup_pct = 100*abs((j1-i1)/$i1nom)
+let vsup_vth_pct = 100*abs((j4-i4)/$i4nom)
+let vsup_rcp1_pct = 100*abs((j5-i5)/$i5nom)
 echo "vsup_pct = $&vsup_pct"
+echo "vsup_vth_pct = $&vsup_vth_pct"
+echo "vsup_rcp1_pct = $&vsup_rcp1_pct"
 
 * sleep at the corner supply
-alter vdd dc=$vddnom
+alter @vdd[pwl] = [ 0 $vddnom 1 $vddnom ]
 alter vsel dc=0
 tran 5n 12u
 meas tran isleep avg i(vdd) from=8u to=12u
 meas tran isl1 avg i(vo1) from=8u to=12u
+meas tran isl5 avg i(vo5) from=8u to=12u
 meas tran vsleep find v(irefn) at=12u
 let idd_sleep_na = -1e9*isleep
 let i_opamp_sleep_na = -1e9*isl1
+let i_rcp1_sleep_na = -1e9*isl5
 let viref_sleep_mv = 1000*vsleep
 echo "idd_sleep_na = $&idd_sleep_na"
 echo "i_opamp_sleep_na = $&i_opamp_sleep_na"
+echo "i_rcp1_sleep_na = $&i_rcp1_sleep_na"
 echo "viref_sleep_mv = $&viref_sleep_mv"
 .endc
 .end

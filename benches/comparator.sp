@@ -41,6 +41,14 @@ set num_threads=1
 save inp inn out out_s ib_comp i(vdda) i(vdds)
 
 * ----------------------------------------------------------------------------
+* Static offset
+* ----------------------------------------------------------------------------
+dc vramp 0.2 0.3 0.1m
+meas dc vtrip when v(out)=$&vnom/2 cross=1
+let offset_mv = (vtrip - 0.25)*1e3
+echo "offset_mv = $&offset_mv"
+
+* ----------------------------------------------------------------------------
 * Nominal supply
 * ----------------------------------------------------------------------------
 tran 5n 95u

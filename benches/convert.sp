@@ -12,7 +12,7 @@ Bertemp whole-chain conversion
 
 .control
 set num_threads=1
-save xdut.done_s xdut.code0_s xdut.code1_s xdut.code2_s xdut.code3_s xdut.code4_s
+save vdda vddd vdda#branch vddd#branch xdut.done_s xdut.code0_s xdut.code1_s xdut.code2_s xdut.code3_s xdut.code4_s
 + xdut.code5_s xdut.code6_s xdut.code7_s xdut.code8_s xdut.code9_s temp_c xdut.ramp_rst xdut.trip
 
 * The run stops as the sequencer raises done, and the code is read at the
@@ -40,8 +40,20 @@ meas tran t_release when v(xdut.ramp_rst)=0.5 fall=1
 meas tran t_trip    when v(xdut.trip)=0.5 rise=1
 let t_ramp_us = (t_trip - t_release) * 1e6
 
+* supply power over 64 counting cycles, from 1 us after the ramp release
+let t_from = t_release + 1u
+let t_to = t_from + 64 * 125n
+meas tran i_analog avg vdda#branch from=$&t_from to=$&t_to
+meas tran i_pins   avg vddd#branch from=$&t_from to=$&t_to
+meas tran v_analog find v(vdda) at=$&t_from
+meas tran v_pins   find v(vddd) at=$&t_from
+let analog_uw = -i_analog * v_analog * 1e6
+let pins_uw = -i_pins * v_pins * 1e6
+
 echo "code = $&code"
 echo "gain_ratio = $&gain_ratio"
 echo "t_ramp_us = $&t_ramp_us"
+echo "analog_uw = $&analog_uw"
+echo "pins_uw = $&pins_uw"
 .endc
 .end

@@ -59,7 +59,10 @@ let slope_mv_per_us = (v50 - v10)/40*1e3
 echo "slope_mv_per_us = $&slope_mv_per_us"
 meas tran vth_end find v(vthtop) at=55u
 let ith_na = vth_end/2.9meg*1e9
+meas tran vnode_vth find v(ib_vth) at=55u
+let mirror_ratio = vth_end/2.9meg/(100n + vnode_vth/1g)
 echo "ith_na = $&ith_na"
+echo "mirror_ratio = $&mirror_ratio"
 let vnode_ib_vth = v(ib_vth)[length(vthtop)-1]
 echo "v_ib_vth = $&vnode_ib_vth"
 meas tran vbefore find v(vinj) at=4.5u
@@ -69,6 +72,13 @@ echo "inj_uv = $&inj_uv"
 meas tran ilk avg i(vlk) from=20u to=55u
 let leak_pa = -ilk*1e12
 echo "leak_pa = $&leak_pa"
+* leakage into vramp by device, vramp held at 0.3 V with reset low
+let lk_rst_pa = -@n.xlk.xrst.nsg13_hv_nmos[ide]*1e12
+let lk_dum_pa = -(@n.xlk.xdum.nsg13_hv_nmos[ide] + @n.xlk.xdum.nsg13_hv_nmos[ise])*1e12
+let lk_slp_pa = -@n.xlk.xslp.nsg13_hv_nmos[ide]*1e12
+echo "lk_rst_pa = $&lk_rst_pa"
+echo "lk_dum_pa = $&lk_dum_pa"
+echo "lk_slp_pa = $&lk_slp_pa"
 set inj_nom = $&inj_uv
 
 * ----------------------------------------------------------------------------
@@ -104,5 +114,25 @@ tran 10n 8u
 meas tran vth_hi find v(vthtop) at=7.5u
 let ith_vsup_block_pct = (vth_hi/$ith_lo - 1)*100
 echo "ith_vsup_block_pct = $&ith_vsup_block_pct"
+* ----------------------------------------------------------------------------
+* Threshold residual over temperature
+* ----------------------------------------------------------------------------
+* The gain follows the mirror ratio. A line through 25 and 105 C is removed
+* and the departure at 125 C is given in kelvin, as for recip. The sink's
+* shunt was removed above, so the sink delivers exactly 100 nA.
+alter vdda dc=$&vnom
+foreach tc 25 105 125
+  option temp=$tc
+  op
+  let tmp = v(vthtop)/2.9meg/100n
+  set ratio_$tc = $&tmp
+end
+let ratio_line = $ratio_105 + ($ratio_105 - $ratio_25)/80*20
+let mirror_resid_125_c = ($ratio_125/ratio_line - 1)*398.15
+let mirror_ratio_25  = $ratio_25
+let mirror_ratio_125 = $ratio_125
+echo "mirror_ratio_25 = $&mirror_ratio_25"
+echo "mirror_ratio_125 = $&mirror_ratio_125"
+echo "mirror_resid_125_c = $&mirror_resid_125_c"
 .endc
 .end

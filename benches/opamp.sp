@@ -1,6 +1,6 @@
 opamp testbench
 * ------------------------------------------------------------------
-* opamp.sp   open-loop gain, unity-gain frequency and currents
+* opamp.sp   open-loop gain, offset, unity-gain frequency, currents
 * ------------------------------------------------------------------
 .include circuits/opamp.sp
 
@@ -44,7 +44,13 @@ xamp2  vdda2 0 en enb ib2 inp2 inn2 out2 opamp
 
 .control
 set num_threads=1
-save v(out) v(out2) i(vdda2)
+save v(out) v(out2) v(inp) v(inn) i(vdda2)
+
+* input offset in the closed loop
+op
+let offset_mv = (v(inn) - v(inp))*1e3
+echo "offset_mv = $&offset_mv"
+
 ac dec 40 1 100meg
 let gain = db(v(out))
 meas ac gain_db find gain at=1

@@ -41,11 +41,20 @@ save i(vload) i(vdda) ia ib_rcp1 ib_rcp2 tprobe
 * ----------------------------------------------------------------------------
 * Wake-up and operating point
 * ----------------------------------------------------------------------------
-tran 5n 12u
+tran 5n 30u
 let ib   = i(vload)
 let last = length(ib) - 1
-let ibf  = ib[last]
-let err  = abs(ib/ibf - 1)
+* Trapezoidal integration rings from step to step on the current of the
+* ideal ramp-node source, so adjacent points are averaged before the search.
+let ibs  = ib
+let k = 1
+while k < last
+  let ibs[k] = (ib[k-1] + 2*ib[k] + ib[k+1])/4
+  let k = k + 1
+end
+let ibs[last] = (ib[last-1] + ib[last])/2
+let ibf  = ibs[last]
+let err  = abs(ibs/ibf - 1)
 meas tran tsettle when err=0.005 cross=last
 if tsettle > 1u
   let settle_us = (tsettle - 1u)*1e6
@@ -84,9 +93,75 @@ let ib0     = i(vload)
 let ia4_na  = ia4*1e9
 let prod_err_nom_pct = (ib0*4*ia4/(100n*100n) - 1)*100
 let prod_err_pct     = (ib0*ia4_del/(ir1_del*ir2_del) - 1)*100
+let loop_product = ib0*ia4_del/(ir1_del*ir2_del)
 echo "ia4_na = $&ia4_na"
+echo "loop_product = $&loop_product"
 echo "prod_err_pct = $&prod_err_pct"
 echo "prod_err_nom_pct = $&prod_err_nom_pct"
+
+* ----------------------------------------------------------------------------
+* Leakage by node
+* ----------------------------------------------------------------------------
+* Device currents other than the channel current, into each node, in pA.
+* The PSP outputs of a PMOS count current out of a terminal as positive, and
+* those of an NMOS count current into a terminal as positive. The channel of
+* an off clamp counts as leakage.
+let ida  = @n.xdut.xa.nsg13_lv_pmos[ide]  - @n.xdut.xa.nsg13_lv_pmos[ids]
+let idb  = @n.xdut.xb.nsg13_lv_pmos[ide]  - @n.xdut.xb.nsg13_lv_pmos[ids]
+let idc  = @n.xdut.xc.nsg13_lv_pmos[ide]  - @n.xdut.xc.nsg13_lv_pmos[ids]
+let idd  = @n.xdut.xd.nsg13_lv_pmos[ide]  - @n.xdut.xd.nsg13_lv_pmos[ids]
+let idf  = @n.xdut.xf.nsg13_lv_pmos[ide]  - @n.xdut.xf.nsg13_lv_pmos[ids]
+let idcc = @n.xdut.xcc.nsg13_lv_pmos[ide] - @n.xdut.xcc.nsg13_lv_pmos[ids]
+let idcs = @n.xdut.xcas.nsg13_lv_pmos[ide] - @n.xdut.xcas.nsg13_lv_pmos[ids]
+let idhv = @n.xdut.xhv.nsg13_hv_pmos[ide] - @n.xdut.xhv.nsg13_hv_pmos[ids]
+let isa  = @n.xdut.xa.nsg13_lv_pmos[ise]  + @n.xdut.xa.nsg13_lv_pmos[ids]  + @n.xdut.xa.nsg13_lv_pmos[ibe]
+let isb  = @n.xdut.xb.nsg13_lv_pmos[ise]  + @n.xdut.xb.nsg13_lv_pmos[ids]  + @n.xdut.xb.nsg13_lv_pmos[ibe]
+let isc  = @n.xdut.xc.nsg13_lv_pmos[ise]  + @n.xdut.xc.nsg13_lv_pmos[ids]  + @n.xdut.xc.nsg13_lv_pmos[ibe]
+let isd  = @n.xdut.xd.nsg13_lv_pmos[ise]  + @n.xdut.xd.nsg13_lv_pmos[ids]  + @n.xdut.xd.nsg13_lv_pmos[ibe]
+let iscc = @n.xdut.xcc.nsg13_lv_pmos[ise] + @n.xdut.xcc.nsg13_lv_pmos[ids] + @n.xdut.xcc.nsg13_lv_pmos[ibe]
+let iscs = @n.xdut.xcas.nsg13_lv_pmos[ise] + @n.xdut.xcas.nsg13_lv_pmos[ids] + @n.xdut.xcas.nsg13_lv_pmos[ibe]
+let ishv = @n.xdut.xhv.nsg13_hv_pmos[ise] + @n.xdut.xhv.nsg13_hv_pmos[ids] + @n.xdut.xhv.nsg13_hv_pmos[ibe]
+let iga  = @n.xdut.xa.nsg13_lv_pmos[ige]
+let igb  = @n.xdut.xb.nsg13_lv_pmos[ige]
+let igc  = @n.xdut.xc.nsg13_lv_pmos[ige]
+let igd  = @n.xdut.xd.nsg13_lv_pmos[ige]
+let igf  = @n.xdut.xf.nsg13_lv_pmos[ige]
+let igcc = @n.xdut.xcc.nsg13_lv_pmos[ige]
+let igcs = @n.xdut.xcas.nsg13_lv_pmos[ige]
+let leak_ia_pa   = (ida + iga + igc - @n.xdut.xclia.nsg13_hv_nmos[ide])*1e12
+let leak_rcp2_pa = (idb + igb + igd - @n.xdut.xclr2.nsg13_hv_nmos[ide])*1e12
+let leak_rcp1_pa = (idcc + igcc + igf + igcs - @n.xdut.xclr1.nsg13_hv_nmos[ide])*1e12
+let leak_top_pa  = (isa + isb - @n.xdut.xcltop.nsg13_hv_nmos[ide])*1e12
+let leak_mid_pa  = (isc + isd + idf - @n.xdut.xclmid.nsg13_hv_nmos[ide])*1e12
+let leak_cdr_pa  = (idc + iscc)*1e12
+let leak_out_pa  = (idd + iscs)*1e12
+let leak_hs_pa   = (idcs + ishv)*1e12
+let leak_ib_pa   = idhv*1e12
+let leak_jc_pa   = idc*1e12
+let leak_jd_pa   = idd*1e12
+let sig_c_na     = @n.xdut.xc.nsg13_lv_pmos[ids]*1e9
+let sig_d_na     = @n.xdut.xd.nsg13_lv_pmos[ids]*1e9
+let leak_c_pct   = idc/@n.xdut.xc.nsg13_lv_pmos[ids]*100
+let leak_d_pct   = idd/@n.xdut.xd.nsg13_lv_pmos[ids]*100
+let leak_a_pct   = ida/@n.xdut.xa.nsg13_lv_pmos[ids]*100
+let leak_b_pct   = idb/@n.xdut.xb.nsg13_lv_pmos[ids]*100
+echo "leak_ia_pa = $&leak_ia_pa"
+echo "leak_rcp2_pa = $&leak_rcp2_pa"
+echo "leak_rcp1_pa = $&leak_rcp1_pa"
+echo "leak_top_pa = $&leak_top_pa"
+echo "leak_mid_pa = $&leak_mid_pa"
+echo "leak_cdr_pa = $&leak_cdr_pa"
+echo "leak_out_pa = $&leak_out_pa"
+echo "leak_hs_pa = $&leak_hs_pa"
+echo "leak_ib_pa = $&leak_ib_pa"
+echo "leak_jc_pa = $&leak_jc_pa"
+echo "leak_jd_pa = $&leak_jd_pa"
+echo "sig_c_na = $&sig_c_na"
+echo "sig_d_na = $&sig_d_na"
+echo "leak_a_pct = $&leak_a_pct"
+echo "leak_b_pct = $&leak_b_pct"
+echo "leak_c_pct = $&leak_c_pct"
+echo "leak_d_pct = $&leak_d_pct"
 
 * ----------------------------------------------------------------------------
 * Supply and ramp-node sensitivity

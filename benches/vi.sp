@@ -94,13 +94,15 @@ xrepd6 repd5   repbotd 0 rppd w=0.5u l=49u b=0 mm_ok=0
 * blocks
 * ==================================================================
 xamp  vdda 0 en enb ib_opamp r1top vptat gate opamp
-xvi   vdda 0 en enb ib_vi gate r1top ia vi_mirror
+* R1 current, read ahead of the op-amp's sense point
+vr1   r1drv r1top 0
+xvi   vdda 0 en enb ib_vi gate r1drv ia vi_mirror
 xrs   vdda 0 r1top vthtop vth g0 g1 g2 g3 g4 rstring
 cvth  vth 0 10f
 
 .control
 set num_threads=1
-save i(vdda) i(via) i(bbot) i(bbotd) v(r1top) v(vptat) v(vdda)
+save i(vdda) i(via) i(vr1) i(bbot) i(bbotd) v(r1top) v(vptat) v(vdda) v(vthtop) v(vth)
 
 * supply sensitivity at the corner's temperature
 dc vdda 1.08 1.32 0.24
@@ -114,8 +116,16 @@ let offset_hi = offset[1]
 echo "offset_lo_uv = $&offset_lo"
 echo "offset_hi_uv = $&offset_hi"
 
-* sink ratio at the corner, ia from 0.4 V to vdda - 0.3 V
+* ia against a quarter of the R1 current, at the corner
 op
+let ia_ratio = 100*(-4*i(via)/i(vr1) - 1)
+echo "ia_ratio_pct = $&ia_ratio"
+let vthtop_mv = v(vthtop)*1e3
+let vth_mv = v(vth)*1e3
+echo "vthtop_mv = $&vthtop_mv"
+echo "vth_mv = $&vth_mv"
+
+* sink ratio at the corner, ia from 0.4 V to vdda - 0.3 V
 let ia_top = v(vdda) - 0.3
 let ia_step = (ia_top - 0.4)/2
 set ia_top = $&ia_top

@@ -33,10 +33,31 @@ class ChainError(RuntimeError):
     """A simulation failed or printed no usable figure."""
 
 
+# The accumulator counts from the clock edge that releases the ramp to the
+# second edge after the trip is sampled, so a conversion reads
+# offset + floor(ramp_counts) + COUNT_LATENCY.
+COUNT_LATENCY = 2
+
+
 @dataclass(frozen=True)
 class Conversion:
     code: int
     ramp_counts: float
+
+    def mean_code(self, offset):
+        """Expected mean of repeated conversions, whose noise dithers the count.
+
+        A transient is noiseless, so the mean that production takes over 16
+        conversions is stood in for by its expected value, in which the
+        truncation of the count averages to half a clock period.
+        """
+        mean = offset + self.ramp_counts + COUNT_LATENCY - 0.5
+        if not 0 < self.code < 1023:
+            raise ChainError(f"code {self.code} sits on a clamp, so its mean is not known")
+        if abs(self.code - mean) > 0.6:
+            raise ChainError(f"code {self.code} does not follow its ramp of "
+                             f"{self.ramp_counts:.3f} counts and offset {offset}")
+        return mean
 
 
 def figures(text, names):

@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 """Trim the whole chain at 1.2 V, then read the temperature at three points.
 
+The trim readings are the expected means of 16 conversions, the final
+readings single codes.
+
 Run by signoff as a command bench: the corner's process and passives come in
 its header, and the supply of the readings is SIGNOFF_VDD.
 """
@@ -29,23 +32,27 @@ def main():
     corner = chain.environment()
     runs = []
 
-    def convert(temp, gain, offset, vdd=TRIM_VDD):
+    def conversion(temp, gain, offset, vdd):
         name = f"t{temp:+.0f}_v{vdd:.2f}_g{gain}_o{offset:+d}"
         result = chain.convert(corner["header"], corner["netlist"], corner["folder"], name,
                                temp, vdd, gain, offset)
-        runs.append((name, result.code))
-        return result.code
+        runs.append((name, result))
+        return result
 
-    result = trim.trim(convert, TRIM_TEMPS)
+    # Production averages 16 conversions for each trim reading.
+    def trim_reading(temp, gain, offset):
+        return conversion(temp, gain, offset, TRIM_VDD).mean_code(offset)
+
+    result = trim.trim(trim_reading, TRIM_TEMPS)
     errors = []
     for temp in CHECK_TEMPS:
-        code = convert(temp, result.gain, result.offset, corner["vdd"])
+        code = conversion(temp, result.gain, result.offset, corner["vdd"]).code
         error = trim.code_to_temp(code) - temp
         errors.append(error)
         print(f"{figure_name(temp)} = {error:.3f}")
 
-    for name, code in runs:
-        print(f"# {name}: code {code}")
+    for name, run in runs:
+        print(f"# {name}: code {run.code}, ramp {run.ramp_counts:.3f} counts")
     chain.report({
         "gain_code": result.gain,
         "offset_code": result.offset,

@@ -81,7 +81,10 @@ def pick_gain(readings, read_gain=READ_GAIN):
     low, high = readings_in_order(readings)
     slope = (high.code - low.code) / (high.temp_c - low.temp_c)
     wanted = 100 * SLOPE * gain_factor(read_gain) / slope - 85
-    gain = min(max(round(wanted), GAIN_MIN), GAIN_MAX)
+    gain = round(wanted)
+    if not GAIN_MIN <= gain <= GAIN_MAX:
+        raise TrimError(f"gain code {gain} is outside {GAIN_MIN} to {GAIN_MAX} "
+                        f"(slope {slope:.4f} counts per kelvin at code {read_gain})")
     return gain, slope
 
 

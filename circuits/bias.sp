@@ -1,134 +1,187 @@
 * ============================================================================
-* bias.sp   reference and regulated cascoded current sinks
+* bias.sp   degenerated reference and regulated cascoded current sinks
 * ============================================================================
 .subckt bias vdda vss en enb iref ib_opamp ib_vi ib_comp ib_vth ib_rcp1 ib_rcp2
 
 * ---------------------------------------------------------------------------
-* Reference branch
+* Reference, two strings of two units
 * ---------------------------------------------------------------------------
-* The iref pin drives the unit gates from the top of a regulated cascode, so
-* the reference unit sits at the same drain voltage as every output unit.
-* Thick-oxide units keep v(iref) at 0.45 to 0.70 V, high enough for a
-* cascode above a 0.12 to 0.36 V drain.
-xmr   sr    iref  vss   vss  sg13_hv_nmos w=1u    l=2u   ng=2
-xwr   mr    vdda  sr    vss  sg13_lv_nmos w=1u    l=0.13u
-xcr   iref  gr    mr    vss  sg13_lv_nmos w=0.5u  l=2u
-xar   gr    sr    ar    vss  sg13_lv_nmos w=0.15u l=8u
-xwar  ar    en    vss   vss  sg13_hv_nmos w=1u    l=0.45u
-xlr   gr    pk    vsw   vsw  sg13_lv_pmos w=0.3u  l=3u
-* In sleep the cascode becomes a diode, so the pin stays biased and the
-* reference drain stays near its active level.
-xur   gr    en    iref  vdda sg13_lv_pmos w=0.3u  l=0.5u
+* Unit: sg13_lv_nmos W/L 6/12 over 1.5 Mohm of rppd, about 0.15 V of
+* degeneration at 100 nA. The 100 nA outputs use one unit, the 50 nA outputs
+* two in series, and the reference four, so every device has the same shape
+* and current density. The always-on switches xwr1 and xwr2 match the output
+* enable switches, so their gate voltage cancels against vdda.
+xmra1  dr    g     mr1   vss  sg13_lv_nmos w=6u  l=12u
+xmrb1  mr1   g     sr1   vss  sg13_lv_nmos w=6u  l=12u
+xrr1a  sr1   rr1   vss        rppd w=0.5u l=2885u b=0
+xrr1b  rr1   wr1   vss        rppd w=0.5u l=2885u b=0
+xwr1   wr1   vdda  vss   vss  sg13_hv_nmos w=10u l=0.45u
+xmra2  dr    g     mr2   vss  sg13_lv_nmos w=6u  l=12u
+xmrb2  mr2   g     sr2   vss  sg13_lv_nmos w=6u  l=12u
+xrr2a  sr2   rr2   vss        rppd w=0.5u l=2885u b=0
+xrr2b  rr2   wr2   vss        rppd w=0.5u l=2885u b=0
+xwr2   wr2   vdda  vss   vss  sg13_hv_nmos w=10u l=0.45u
+
+* reference diode, the twin of xmf
+xcr    cx    iref  dr    vss  sg13_lv_nmos w=2u   l=20u
+xcsn   iref  en    cx    vss  sg13_lv_nmos w=0.3u l=0.13u
+xcsp   iref  enb   cx    vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * ---------------------------------------------------------------------------
-* Amplifier loads, 25 nA each
+* Gate line follower
 * ---------------------------------------------------------------------------
-xsw   vsw   enb   vdda  vdda sg13_hv_pmos w=1u    l=0.45u
-xfk   pk    iref  rk    vss  sg13_hv_nmos w=1u    l=2u   ng=2
-xwk   rk    en    vss   vss  sg13_hv_nmos w=2u    l=0.45u
-xpk   pk    pk    vsw   vsw  sg13_lv_pmos w=1.2u  l=3u   ng=4
-* pk is held at vdda in sleep, otherwise the loads conduct backwards from gr
-xpu   pk    en    vdda  vdda sg13_hv_pmos w=0.3u  l=0.45u
+* The gate line g carries about 3 pF of unit gates, so xmf drives it from its
+* own current and the pin only sets the level. In sleep xmf becomes the
+* reference diode and g is tied to dr, so the pin current keeps the reference
+* at its active operating point and the gate line never recharges at wake.
+* xuf is a unit 1.12 times wider than the reference units. The extra current
+* offsets the drain-induced barrier lowering of xmf between its diode and
+* follower states, so the pin moves by less than 2 mV at wake.
+xmf    fd    iref  g     vss  sg13_lv_nmos w=2u   l=20u
+xfd    fd    enb   vdda  vdda sg13_hv_pmos w=1u   l=0.45u
+xfsn   iref  enb   fd    vss  sg13_lv_nmos w=0.3u l=0.13u
+xfsp   iref  en    fd    vdda sg13_lv_pmos w=0.3u l=1u
+xuf    g     g     sf    vss  sg13_lv_nmos w=6.7u l=12u
+xrf    sf    wf    vss        rppd w=0.5u l=2576u b=0
+xwf    wf    en    vss   vss  sg13_hv_nmos w=10u  l=0.45u
+xsg    g     enb   dr    vss  sg13_lv_nmos w=0.3u l=0.13u
+* The output units give up their channel charge when they start to conduct
+* and lift g by about 25 mV. The falling enb takes a similar charge back.
+xqk    g     enb   cap_cmim w=5u l=5u
+
+* ---------------------------------------------------------------------------
+* Amplifier supply and loads
+* ---------------------------------------------------------------------------
+* Every output amplifier xa is a PMOS common-source stage whose source line y
+* is shared with the replica xar. xar sits on the reference drain dr and sets
+* the load current through xnr, so each output drain settles at dr whatever
+* the amplifier threshold. The loads are long and narrow so that xnr stays
+* saturated at ff_hot, where a wide load sat at 90 mV and put a 10 mV offset
+* on every output drain.
+xsy    ty    enb   vdda  vdda sg13_hv_pmos w=1u   l=0.45u
+xry    ty    y     vss        rppd w=0.5u l=2885u b=0
+xar    nk    dr    y     y    sg13_lv_pmos w=2u   l=2u
+xnr    nk    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
 
 * ---------------------------------------------------------------------------
 * Outputs, 100 nA
 * ---------------------------------------------------------------------------
-* Each cascode gate gk is driven by the amplifier xak, which holds the unit
-* drain sk at its own threshold. Every amplifier has its own source switch,
-* because a shared source node leaks the pin current into the clamped gates.
-xo1   s1    iref  vss   vss  sg13_hv_nmos w=1u    l=2u   ng=2
-xw1   m1    en    s1    vss  sg13_lv_nmos w=1u    l=0.13u
-xc1   ib_opamp g1  m1  vss  sg13_lv_nmos w=0.5u  l=2u
-xa1   g1    s1    a1    vss  sg13_lv_nmos w=0.15u l=8u
-xwa1  a1    en    vss   vss  sg13_hv_nmos w=1u    l=0.45u
-xl1   g1    pk    vsw   vsw  sg13_lv_pmos w=0.3u  l=3u
-xk1   g1    enb   vss   vss  sg13_hv_nmos w=0.3u  l=0.45u
+* In sleep the cascode gate is clamped, the resistor foot is opened, and the
+* unit source is held at the reference source level by xh, so the unit keeps
+* its gate-source voltage and the source never moves at wake.
+xo1    d1    g     s1    vss  sg13_lv_nmos w=6u   l=12u
+xr1    s1    w1    vss        rppd w=0.5u l=2885u b=0
+xw1    w1    en    vss   vss  sg13_hv_nmos w=20u  l=0.45u
+xh1    s1    enb   sr1   vss  sg13_lv_nmos w=0.15u l=0.13u
+xc1    ib_opamp g1 d1    vss  sg13_lv_nmos w=2u   l=2u
+xa1    g1    d1    y     y    sg13_lv_pmos w=2u   l=2u
+xl1    g1    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
+xk1    g1    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 
-xo2   s2    iref  vss   vss  sg13_hv_nmos w=1u    l=2u   ng=2
-xw2   m2    en    s2    vss  sg13_lv_nmos w=1u    l=0.13u
-xc2   ib_vi    g2  m2  vss  sg13_lv_nmos w=0.5u  l=2u
-xa2   g2    s2    a2    vss  sg13_lv_nmos w=0.15u l=8u
-xwa2  a2    en    vss   vss  sg13_hv_nmos w=1u    l=0.45u
-xl2   g2    pk    vsw   vsw  sg13_lv_pmos w=0.3u  l=3u
-xk2   g2    enb   vss   vss  sg13_hv_nmos w=0.3u  l=0.45u
+xo2    d2    g     s2    vss  sg13_lv_nmos w=6u   l=12u
+xr2    s2    w2    vss        rppd w=0.5u l=2885u b=0
+xw2    w2    en    vss   vss  sg13_hv_nmos w=20u  l=0.45u
+xh2    s2    enb   sr1   vss  sg13_lv_nmos w=0.15u l=0.13u
+xc2    ib_vi g2    d2    vss  sg13_lv_nmos w=2u   l=2u
+xa2    g2    d2    y     y    sg13_lv_pmos w=2u   l=2u
+xl2    g2    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
+xk2    g2    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 
-xo3   s3    iref  vss   vss  sg13_hv_nmos w=1u    l=2u   ng=2
-xw3   m3    en    s3    vss  sg13_lv_nmos w=1u    l=0.13u
-xc3   ib_comp  g3  m3  vss  sg13_lv_nmos w=0.5u  l=2u
-xa3   g3    s3    a3    vss  sg13_lv_nmos w=0.15u l=8u
-xwa3  a3    en    vss   vss  sg13_hv_nmos w=1u    l=0.45u
-xl3   g3    pk    vsw   vsw  sg13_lv_pmos w=0.3u  l=3u
-xk3   g3    enb   vss   vss  sg13_hv_nmos w=0.3u  l=0.45u
+xo3    d3    g     s3    vss  sg13_lv_nmos w=6u   l=12u
+xr3    s3    w3    vss        rppd w=0.5u l=2885u b=0
+xw3    w3    en    vss   vss  sg13_hv_nmos w=20u  l=0.45u
+xh3    s3    enb   sr1   vss  sg13_lv_nmos w=0.15u l=0.13u
+xc3    ib_comp g3  d3    vss  sg13_lv_nmos w=2u   l=2u
+xa3    g3    d3    y     y    sg13_lv_pmos w=2u   l=2u
+xl3    g3    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
+xk3    g3    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 
-xo4   s4    iref  vss   vss  sg13_hv_nmos w=1u    l=2u   ng=2
-xw4   m4    en    s4    vss  sg13_lv_nmos w=1u    l=0.13u
-xc4   ib_vth   g4  m4  vss  sg13_lv_nmos w=0.5u  l=2u
-xa4   g4    s4    a4    vss  sg13_lv_nmos w=0.15u l=8u
-xwa4  a4    en    vss   vss  sg13_hv_nmos w=1u    l=0.45u
-xl4   g4    pk    vsw   vsw  sg13_lv_pmos w=0.3u  l=3u
-xk4   g4    enb   vss   vss  sg13_hv_nmos w=0.3u  l=0.45u
+xo4    d4    g     s4    vss  sg13_lv_nmos w=6u   l=12u
+xr4    s4    w4    vss        rppd w=0.5u l=2885u b=0
+xw4    w4    en    vss   vss  sg13_hv_nmos w=20u  l=0.45u
+xh4    s4    enb   sr1   vss  sg13_lv_nmos w=0.15u l=0.13u
+xc4    ib_vth g4   d4    vss  sg13_lv_nmos w=2u   l=2u
+xa4    g4    d4    y     y    sg13_lv_pmos w=2u   l=2u
+xl4    g4    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
+xk4    g4    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 
 * ---------------------------------------------------------------------------
 * Outputs, 50 nA
 * ---------------------------------------------------------------------------
-* The half-current cascode moves the second loop pole down, so xq5 and xq6
-* add 6 fF on the gate to keep the loop damped.
-xo5   s5    iref  vss   vss  sg13_hv_nmos w=0.5u  l=2u
-xw5   m5    en    s5    vss  sg13_lv_nmos w=0.5u  l=0.13u
-xc5   ib_rcp1  g5  m5  vss  sg13_lv_nmos w=0.25u l=2u
-xa5   g5    s5    a5    vss  sg13_lv_nmos w=0.15u l=8u
-xwa5  a5    en    vss   vss  sg13_hv_nmos w=1u    l=0.45u
-xl5   g5    pk    vsw   vsw  sg13_lv_pmos w=0.3u  l=3u
-xk5   g5    enb   vss   vss  sg13_hv_nmos w=0.3u  l=0.45u
-xq5   g5    vss   cap_cmim w=2u l=2u
+xo5a   d5    g     m5    vss  sg13_lv_nmos w=6u   l=12u
+xo5b   m5    g     s5    vss  sg13_lv_nmos w=6u   l=12u
+xr5a   s5    r5    vss        rppd w=0.5u l=2885u b=0
+xr5b   r5    w5    vss        rppd w=0.5u l=2885u b=0
+xw5    w5    en    vss   vss  sg13_hv_nmos w=10u  l=0.45u
+xh5    s5    enb   sr1   vss  sg13_lv_nmos w=0.15u l=0.13u
+xc5    ib_rcp1 g5  d5    vss  sg13_lv_nmos w=1u   l=2u
+xa5    g5    d5    y     y    sg13_lv_pmos w=2u   l=2u
+xl5    g5    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
+xk5    g5    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 
-xo6   s6    iref  vss   vss  sg13_hv_nmos w=0.5u  l=2u
-xw6   m6    en    s6    vss  sg13_lv_nmos w=0.5u  l=0.13u
-xc6   ib_rcp2  g6  m6  vss  sg13_lv_nmos w=0.25u l=2u
-xa6   g6    s6    a6    vss  sg13_lv_nmos w=0.15u l=8u
-xwa6  a6    en    vss   vss  sg13_hv_nmos w=1u    l=0.45u
-xl6   g6    pk    vsw   vsw  sg13_lv_pmos w=0.3u  l=3u
-xk6   g6    enb   vss   vss  sg13_hv_nmos w=0.3u  l=0.45u
-xq6   g6    vss   cap_cmim w=2u l=2u
+xo6a   d6    g     m6    vss  sg13_lv_nmos w=6u   l=12u
+xo6b   m6    g     s6    vss  sg13_lv_nmos w=6u   l=12u
+xr6a   s6    r6    vss        rppd w=0.5u l=2885u b=0
+xr6b   r6    w6    vss        rppd w=0.5u l=2885u b=0
+xw6    w6    en    vss   vss  sg13_hv_nmos w=10u  l=0.45u
+xh6    s6    enb   sr1   vss  sg13_lv_nmos w=0.15u l=0.13u
+xc6    ib_rcp2 g6  d6    vss  sg13_lv_nmos w=1u   l=2u
+xa6    g6    d6    y     y    sg13_lv_pmos w=2u   l=2u
+xl6    g6    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
+xk6    g6    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-cw_vdda      vdda      vss 4f
-cw_en        en        vss 9f
-cw_enb       enb       vss 5f
+cw_vdda      vdda      vss 6f
+cw_en        en        vss 12f
+cw_enb       enb       vss 12f
 cw_iref      iref      vss 6f
-cw_vsw       vsw       vss 10f
-cw_pk        pk        vss 7f
-cw_rk        rk        vss 2f
-cw_sr        sr        vss 3f
-cw_mr        mr        vss 2f
-cw_gr        gr        vss 3f
-cw_ar        ar        vss 2f
+cw_g         g         vss 15f
+cw_dr        dr        vss 4f
+cw_cx        cx        vss 2f
+cw_fd        fd        vss 2f
+cw_sf        sf        vss 2f
+cw_wf        wf        vss 2f
+cw_mr1       mr1       vss 2f
+cw_mr2       mr2       vss 2f
+cw_sr1       sr1       vss 8f
+cw_sr2       sr2       vss 2f
+cw_rr1       rr1       vss 2f
+cw_rr2       rr2       vss 2f
+cw_wr1       wr1       vss 2f
+cw_wr2       wr2       vss 2f
+cw_ty        ty        vss 2f
+cw_y         y         vss 8f
+cw_nk        nk        vss 8f
+cw_d1        d1        vss 3f
 cw_s1        s1        vss 3f
-cw_m1        m1        vss 2f
+cw_w1        w1        vss 2f
 cw_g1        g1        vss 3f
-cw_a1        a1        vss 2f
+cw_d2        d2        vss 3f
 cw_s2        s2        vss 3f
-cw_m2        m2        vss 2f
+cw_w2        w2        vss 2f
 cw_g2        g2        vss 3f
-cw_a2        a2        vss 2f
+cw_d3        d3        vss 3f
 cw_s3        s3        vss 3f
-cw_m3        m3        vss 2f
+cw_w3        w3        vss 2f
 cw_g3        g3        vss 3f
-cw_a3        a3        vss 2f
+cw_d4        d4        vss 3f
 cw_s4        s4        vss 3f
-cw_m4        m4        vss 2f
+cw_w4        w4        vss 2f
 cw_g4        g4        vss 3f
-cw_a4        a4        vss 2f
-cw_s5        s5        vss 3f
+cw_d5        d5        vss 3f
 cw_m5        m5        vss 2f
-cw_g5        g5        vss 4f
-cw_a5        a5        vss 2f
-cw_s6        s6        vss 3f
+cw_s5        s5        vss 3f
+cw_r5        r5        vss 2f
+cw_w5        w5        vss 2f
+cw_g5        g5        vss 3f
+cw_d6        d6        vss 3f
 cw_m6        m6        vss 2f
-cw_g6        g6        vss 4f
-cw_a6        a6        vss 2f
+cw_s6        s6        vss 3f
+cw_r6        r6        vss 2f
+cw_w6        w6        vss 2f
+cw_g6        g6        vss 3f
 cw_ib_opamp  ib_opamp  vss 2f
 cw_ib_vi     ib_vi     vss 2f
 cw_ib_comp   ib_comp   vss 2f

@@ -35,13 +35,18 @@ xslp     vramp  enb       vss    vss   sg13_hv_nmos w=0.3u l=2u       $ 3.5 pA a
 * so the mirror devices run at equal Vsd (0.1 to 0.2 V) on both sides. The
 * cascodes are kept narrow because their gate-drain tunnelling current
 * follows vdda at 125 C.
-xm1      n1      ib_vth  vdda  vdda  sg13_lv_pmos w=2u  l=4u           $ W/L 1/2, long for matching
+* One switch feeds both mirror sources, so it adds no mismatch. The gate is
+* parked at vss in sleep. At wake-up the diode then charges its 0.5 pF gate
+* up from below with a large current, instead of the 100 nA sink pulling it
+* down from vdda (16 us at ff_hot).
+xsws     vsrc    enb     vdda  vdda  sg13_hv_pmos w=4u l=0.45u         $ 0.3 mV at 200 nA
+xm1      n1      ib_vth  vsrc  vdda  sg13_lv_pmos w=2u  l=64u          $ 128 um^2 near strong inversion: ratio sigma 0.3 %
 xm1c     ib_vth  ib_vth  n1    n1    sg13_lv_pmos w=10u l=1u ng=2      $ W/L 10, 20 x the mirror
-xm2      n2      ib_vth  vdda  vdda  sg13_lv_pmos w=2u  l=4u
+xm2      n2      ib_vth  vsrc  vdda  sg13_lv_pmos w=2u  l=64u
 xm2c     vthtop  ib_vth  n2    n2    sg13_lv_pmos w=10u l=1u ng=2
 
-* sleep pull-up, thick oxide so it does not leak into the mirror input
-xpu      ib_vth  en      vdda  vdda  sg13_hv_pmos w=0.5u l=0.5u
+* sleep clamp of the mirror gate
+xpd      ib_vth  enb     vss   vss   sg13_hv_nmos w=0.3u l=1u
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -52,6 +57,7 @@ cw_ramp_rst  ramp_rst  vss  3f
 cw_ib_vth    ib_vth    vss  4f
 cw_n1        n1        vss  1f
 cw_n2        n2        vss  1f
+cw_vsrc      vsrc      vss  2f
 cw_vthtop    vthtop    vss  3f
 cw_en        en        vss  1f
 cw_enb       enb       vss  1f

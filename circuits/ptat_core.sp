@@ -51,8 +51,9 @@ xmc3  pg    ytop  dc2   vss  sg13_lv_nmos w=26.875u l=0.5u ng=43
 * is lighter and start-up rings less.
 xpd1  g1    g1    dc1   dc1  sg13_lv_pmos w=0.3u   l=5u
 xms1  g1    g1    vss   vss  sg13_lv_nmos w=0.45u  l=5u
-* sets the loop current, 0.26 uA through about 450 kohm
-xr1   n1    vss   vss   rppd w=0.5u   l=87u   b=9
+* Sets the loop current, about 0.37 uA through 310 kohm. It was 450 kohm
+* until the drawn core, with its wiring, took 6.4 us to start.
+xr1   n1    vss   vss   rppd w=0.5u   l=60u   b=9
 
 * ---------------------------------------------------------------------------
 * Cell 2, K = 21.5 x 3.9
@@ -68,8 +69,9 @@ xms2  g2    g2    n1    vss  sg13_lv_nmos w=1.6u   l=2.5u
 * Output sink
 * ---------------------------------------------------------------------------
 * Long and narrow so that dc8 sits 0.2 V above d8 at ff, 125 C. Its gate
-* area compensates the loop.
-xm9   vptat dc8   n1    vss  sg13_lv_nmos w=0.15u  l=30u
+* area compensates the loop. At l=30u with the 310 kohm xr1, vptat moved
+* by 0.8 % between 1.08 and 1.32 V at 125 C.
+xm9   vptat dc8   n1    vss  sg13_lv_nmos w=0.15u  l=20u
 
 * ---------------------------------------------------------------------------
 * Start-up
@@ -92,36 +94,4 @@ xcy2  ycas2 enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
 xcz   ytop  enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
 xco   vptat enb   vss   vss  sg13_hv_nmos w=0.3u   l=0.45u
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cw_vdda  vdda  vss 3f
-cw_en    en    vss 3f
-cw_enb   enb   vss 5f
-cw_vptat vptat vss 4f
-cw_vsw   vsw   vss 8f
-cw_pg    pg    vss 10f
-cw_pas   pas   vss 2f
-cw_pbs   pbs   vss 2f
-cw_pcs   pcs   vss 2f
-cw_pds   pds   vss 2f
-cw_pys   pys   vss 2f
-cw_pxs   pxs   vss 2f
-cw_pzs   pzs   vss 2f
-cw_dc1   dc1   vss 3f
-cw_dc2   dc2   vss 2f
-cw_dc7   dc7   vss 3f
-cw_dc8   dc8   vss 3f
-cw_d1    d1    vss 2f
-cw_d2    d2    vss 2f
-cw_d7    d7    vss 2f
-cw_d8    d8    vss 2f
-cw_g1    g1    vss 4f
-cw_g2    g2    vss 4f
-cw_n1    n1    vss 5f
-cw_ycas  ycas  vss 5f
-cw_ycas2 ycas2 vss 4f
-cw_ytop  ytop  vss 3f
-cw_sk    sk    vss 3f
-cw_xsen  xsen  vss 2f
 .ends ptat_core

@@ -7,31 +7,42 @@
 * ----------------------------------------------------------------------------
 * Supply switches
 * ----------------------------------------------------------------------------
-* A and B share the rail top. The rppd drop (11 to 15 mV, no vdda term) gives
+* A and B share the rail top. The rppd drop (20 to 30 mV, no vdda term) gives
 * the feeder xf headroom above mid at -40 C, where mid is only
 * nVT*ln(Ia/2Iref) below top. A triode switch alone would give a drop that
 * follows vdda and moves Ib by 0.15 %.
 xsw      topr  enb  vdda vdda  sg13_hv_pmos w=4u   l=0.45u            $ 1 mV at 0.3 uA
-xrdrop   topr  top  vss        rppd w=0.5u l=96u b=0                  $ 50 kOhm, 10 to 15 mV
+xrdrop   topr  top  vss        rppd w=0.5u l=192u b=0                 $ 100 kOhm, 20 to 30 mV
 xswf     topf  enb  vdda vdda  sg13_hv_pmos w=1u   l=0.45u            $ 2 mV at 70 nA
 
 * ----------------------------------------------------------------------------
 * Translinear loop
 * ----------------------------------------------------------------------------
 * Vsg(a) - Vsg(c) + Vsg(d) - Vsg(b) = 0, so (Ia/4)*Ib = (Iref/2)^2.
-* Equal finger widths in A and B keep their diode Vsd equal, which cancels
-* the exp(-Vds/VT) term near 125 C where their Vsd falls to about 0.1 V.
-xa       ia       ia       top  top   sg13_lv_pmos w=60u   l=0.5u ng=24  $ W/L 120: IC 0.01 at 0.24 uA, 125 C
-xb       ib_rcp2  ib_rcp2  top  top   sg13_lv_pmos w=12.5u l=0.5u ng=5   $ W/L 25, A/B = 4.8 = Ia/2Iref at 125 C
-xc       cdr      ia       mid  mid   sg13_lv_pmos w=60u   l=0.5u ng=24  $ as A: IC 0.002 at 50 nA
-xd       out      ib_rcp2  mid  mid   sg13_lv_pmos w=12.5u l=0.5u ng=5   $ as B: IC 0.004 at 17.5 nA
+* Gate area is set by matching, since every millivolt of threshold offset
+* moves the product by 3 %. L is long rather than W wide, because the drain
+* junction leakage at 125 C grows with W. A/B = C/D = 4.8 in W keeps the leakage fraction of C equal to that
+* of D, and of A equal to that of B, at 125 C.
+* At IC 0.05 the diodes A and B sit at 0.11 V Vsd at ff_hot, so their
+* exp(-Vds/VT) term no longer bends the transfer near 125 C.
+xa       ia       ia       top  top   sg13_lv_pmos w=120u l=5u ng=48  $ W/L 24: IC 0.05 at 0.24 uA, 125 C
+xb       ib_rcp2  ib_rcp2  top  top   sg13_lv_pmos w=25u  l=5u ng=10  $ W/L 5, A/B = 4.8 = Ia/2Iref at 125 C
+xc       cdr      ia       mid  mid   sg13_lv_pmos w=120u l=5u ng=48  $ as A
+xd       out      ib_rcp2  mid  mid   sg13_lv_pmos w=25u  l=5u ng=10  $ as B
+
+* diode node loads
+* The loop gates rise with top and mid at wake-up. These caps hold ia and
+* ib_rcp2 below their final level, so the diodes charge them up quickly
+* instead of the sinks discharging them slowly.
+xcia     ia       vss  cap_cmim w=28u l=28u                            $ 1.2 pF, 0.3 of the gate load
+xcrcp2   ib_rcp2  vss  cap_cmim w=14u l=14u                            $ 0.3 pF
 
 * ----------------------------------------------------------------------------
 * Follower feed and drain levels
 * ----------------------------------------------------------------------------
 * ib_rcp1 drives the feeder of mid, so C carries exactly the rcp1 sink.
 * xcc and xcas sit on the same gate and give C and D close drain voltages.
-* The drain junctions of C and D leak about 3 % of their currents at 125 C,
+* The drain junctions of C and D leak about 5 % of their currents at 125 C,
 * and these leaks cancel only while C and D see the same Vsd. The width of
 * xcc was set on the trimmed-residual testbench.
 * xhv holds the drain of xcas near 0.5 V, so the thin-oxide gate of xcas sees

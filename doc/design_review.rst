@@ -84,7 +84,8 @@ is not met yet stands in ``signoff/pending`` with its best figure.
    * - R9
      - 4 pF gave 1.95 counts/K and put ff_hot within 1 % of the trim floor.
      - Minor
-     - C = 4.1 pF.
+     - The capacitor was sized on the whole chain: four cap_cmim units of
+       25.73 µm square, about 3.97 pF, put tt at 1.02 of 2 counts/K.
      - ``function_typical``, ``function_corners``
    * - R10
      - Vds ≥ 100 mV leaves exp(−Vds/VT) at 5.4 % at 125 °C in a sensing
@@ -166,3 +167,84 @@ state of each.
      - State in the pin table that en must be held low until both supplies
        are in range and must not be tied high. Not written yet.
      - ``signoff/pending`` (review-en-at-power-up)
+
+The corner, mismatch and layout work found the cases below. The new bias
+block was read against the specification and the architecture by a reviewer
+who had no part in it, and its cases are T5 to T7.
+
+.. list-table:: Corners, mismatch and layout
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Weak-inversion bias copies of 2 µm² spread the gain by 12 to 21 %
+       (sigma), so the chain left the gain-trim reach of 0.87 to 1.16 over
+       eight samples (0.46 to 1.45).
+     - Serious
+     - Degenerated strong-inversion bias units (0.2 to 0.3 % a copy), longer
+       translinear devices and a longer threshold mirror. The op-amp offset
+       (6 mV) and the vi_mirror sink ratio (1.8 %) still leave a gain sigma
+       of 3.5 %, so three sigma at the corner ends is outside the reach
+       (doc/accuracy.md).
+     - ``function_mismatch``
+   * - T2
+     - Single integer trim readings and a 1 % gain step took half of the
+       error budget at tt.
+     - Serious
+     - The trim readings are the expected means of 16 conversions, and a
+       gain code outside 0 to 31 fails the trim.
+     - ``error``, ``tests/test_trim.py``, ``tests/test_chain.py``
+   * - T3
+     - At ff the chain read -6.5 °C at 125 °C after trim. The translinear
+       diodes sat at 63 mV Vsd, where their exp(-Vds/VT) terms cancel only at
+       one temperature. Junction leakage was balanced already.
+     - Serious
+     - Translinear devices of L = 5 µm, which leave -0.9 °C in the block.
+     - ``error``
+   * - T4
+     - The synthesised sequencer on kit-cell transistors stalls ngspice at a
+       clock edge, at nodes that a resistor drives into kit-cell gates, and
+       30 µs of it take 29 minutes of CPU.
+     - Serious
+     - The analog section and the pin cells are simulated in a whole-chain
+       conversion. The sequencer's gates are timed by OpenSTA from their
+       switching activity in Icarus over the same 64 clocks.
+     - ``power``
+   * - T5
+     - In sleep the reciprocal block parks ib_rcp1 and ib_rcp2 at vss, so
+       the 50 nA cascodes pass 27.5 nA of the pin current at ff, 125 °C. The
+       pin sleeps 56 mV below its active level, and the chain's wake-up at
+       ff_hot, 125 °C takes 13.5 µs instead of about 9.5 µs.
+     - Serious
+     - Hold ib_rcp1 and ib_rcp2 at vdda in sleep, or drop the source holders
+       of the 50 nA units. Not applied yet.
+     - ``wakeup_settle``, ``signoff/pending`` (review-bias-sleep-load)
+   * - T6
+     - The bias units run 2 VT above their resistors at ff, 125 °C, and the
+       amplifier current follows vdda through 1.5 MΩ. The gain factor then
+       moves 0.09 % from 1.08 to 1.2 V (0.35 °C), and the 100 nA to 50 nA
+       ratio drifts 0.4 % from -40 to 125 °C (0.3 °C after trim).
+     - Minor
+     - Feed the amplifiers from a current copy and build the 100 nA outputs
+       as two stacked pairs. Not applied yet.
+     - ``error``
+   * - T7
+     - The 50 nA cascode loops of the bias block have 49° of phase margin at
+       tt, and their gates carry 3 fF where the notes asked for 6 fF.
+     - Minor
+     - Not applied yet. No ringing is seen in the wake-up benches.
+     - ``wakeup_settle``
+   * - T8
+     - The drawn PTAT core, with 80 to 140 fF of wiring on its loop nodes,
+       started in 6.0 to 7.7 µs.
+     - Serious
+     - Stripes strapped on Metal1, a shorter channel for the cell-2 nodes,
+       and 45 % more loop current (xr1 of 310 kΩ). xm9 was shortened to
+       20 µm, because at 30 µm the larger current made vptat move 0.8 %
+       over the supply at 125 °C.
+     - ``ptat_startup_drawn``, ``ptat_startup``, ``error``

@@ -82,3 +82,20 @@ def test_command_exits_one_on_failure():
     with pytest.raises(SystemExit) as stop:
         chain.run_command(lambda: 0, (ChainError,))
     assert stop.value.code == 0
+
+
+# expected mean of repeated conversions
+def test_mean_code_adds_latency_less_half_a_count():
+    assert chain.Conversion(608, 606.70).mean_code(0) == pytest.approx(608.2)
+    assert chain.Conversion(97, 606.70).mean_code(-511) == pytest.approx(97.2)
+
+
+@pytest.mark.parametrize("code, counts, offset", [
+    (610, 606.70, 0),     # two counts off its ramp
+    (606, 606.70, 0),
+    (1023, 1100.0, 0),    # on the upper clamp
+    (0, 10.0, -512),      # on the lower clamp
+])
+def test_mean_code_refuses_a_code_off_its_ramp(code, counts, offset):
+    with pytest.raises(chain.ChainError):
+        chain.Conversion(code, counts).mean_code(offset)

@@ -48,9 +48,15 @@ def test_either_temperature_order():
     assert trim.pick_gain(readings) == trim.pick_gain(list(reversed(readings)))
 
 
-def test_gain_clamps_at_range_ends():
-    assert trim.pick_gain(readings_of(part(1.5)))[0] == 31
-    assert trim.pick_gain(readings_of(part(2.6)))[0] == 0
+def test_gain_range_ends_are_reached():
+    assert trim.pick_gain(readings_of(part(1.725)))[0] == 31
+    assert trim.pick_gain(readings_of(part(2.35)))[0] == 0
+
+
+@pytest.mark.parametrize("counts_per_kelvin", [1.5, 2.6])
+def test_gain_out_of_reach_fails(counts_per_kelvin):
+    with pytest.raises(TrimError, match="gain code"):
+        trim.pick_gain(readings_of(part(counts_per_kelvin)))
 
 
 def test_averaged_readings_keep_fraction():

@@ -2,13 +2,15 @@
 
 ## 1 Design
 
-The iref pin feeds the reference branch: a thick-oxide unit xmr (sg13_hv_nmos, W/L 1/2 per 50 nA) under a thin-oxide cascode xcr. The unit gates of all copies hang on the iref pin, which is the drain of xcr, so the pin sits at the Vgs of a thick-oxide unit (0.45 to 0.70 V). Thick-oxide units were chosen because a thin-oxide diode sits at only 111 mV at ff, 125 °C, which leaves no room for a cascode under the pin.
+Every current is set by a degenerated unit: an sg13_lv_nmos of W/L 6/12 µm over 1.5 MΩ of rppd (2,885 µm at 0.5 µm width). At 100 nA the resistor drops about 0.15 V, which is several times the 33 mV of n·VT, so the copy error of a unit is its threshold mismatch divided by about 0.18 V instead of by n·VT. A 100 nA output uses one unit, a 50 nA output two units and two resistors in series, and the reference four units as two such strings in parallel. All devices therefore have the same shape and current density, and the reference, with four times the area of a 100 nA copy, adds little to the spread of each output.
 
-Each output repeats the reference branch: a unit, a series switch xwk in its drain, and a cascode xck. The cascode gate gk is driven by a one-transistor amplifier xak (sg13_lv_nmos, W/L 0.15/8) whose gate is the unit drain sk and whose load is a 25 nA PMOS source xlk. The loop holds sk at the amplifier threshold, 0.12 V at ff, 125 °C to 0.36 V at ss, -40 °C. The reference cascode is regulated by an identical amplifier xar, so the reference drain sr and every output drain sk sit at the same voltage, and the copies match at every corner. Output voltage and supply reach the unit drains only through the loop gain of about 40.
+The iref pin is the gate of the follower xmf, which drives the unit gate line g from its own 112 nA supplied by vdda and sunk by xuf, a slightly wider unit. The pin current flows through the reference diode xcr, the twin of xmf, into the reference drain dr. The pin thus sits at g plus one Vgs of xmf (0.39 to 0.77 V), and the gate line, with about 3 pF of unit gates, is driven by the follower and not by the 0.55 µS of the degenerated reference alone.
 
-The amplifier loads are mirrored from xfk, a copy of a 100 nA unit. The 50 nA outputs have half the cascode transconductance and therefore a lower second pole, so their gates carry 6 fF of cap_cmim (xq5, xq6) to keep the loop damped.
+Each output unit drain dk is held at dr by a regulated cascode. The amplifier xak is a PMOS common-source stage with its source on the shared line y and its gate on dk, and it drives the cascode gate gk against an NMOS load. The replica xar has its gate on dr and sets the load current through the diode xnr, so every output drain settles at dr whatever the amplifier threshold, and the output units see the same drain voltage as the reference units. The line y is fed from vdda through 1.5 MΩ.
 
-In sleep, en opens the drain switches, the amplifier source switches (xwak, thick oxide) and the supply switch xsw. The cascode gates are clamped to vss, so each output is cut by two stacked off devices. The reference branch stays biased from the pin: xur ties gr to iref, which turns xcr into a diode, and the pin current keeps flowing through xmr. pk is held at vdda by xpu, so the PMOS loads cannot conduct backwards from gr.
+In sleep the reference keeps its operating point on the pin current alone. xcr is cut off by its series switch, the drain of xmf is moved from vdda to the pin, so xmf becomes the reference diode, and xsg ties g to dr. The units then carry the pin current at the gate voltage they have when enabled, and the pin moves by 1 to 5 mV between sleep and wake-up (1.1 mV at tt, 4.5 mV at ff_hot). Each output is cut by its cascode gate clamp xkk and by the switch xwk at the foot of its resistor, and xhk holds the unit source at the level of the reference source sr1, so the unit keeps its gate-source voltage through sleep.
+
+The output units give up their channel charge when they start to conduct, which lifts the gate line by about 25 mV at wake-up. The 37 fF capacitor xqk from enb to g takes a similar charge back on the falling enb. Both charges scale with vdda and with the channel charge, so the compensation holds over the corners.
 
 ## 2 Ports
 
@@ -18,35 +20,64 @@ The ports are listed below.
 |---|---|---|
 | vdda, vss | supply | 1.08 to 1.32 V |
 | en, enb | input | enable and its complement |
-| iref | input | 100 nA reference current |
+| iref | input | 100 nA reference current, biased in sleep |
 | ib_opamp, ib_vi, ib_comp, ib_vth | output | 100 nA sinks |
 | ib_rcp1, ib_rcp2 | output | 50 nA sinks |
 
 ## 3 Operating figures
 
-The figures below come from benches/bias.sp with every output held at 0.7 V unless noted.
+The figures below come from benches/bias.sp without mismatch, with every output at 0.7 V unless noted. The output and supply steps are applied to a block that is enabled from its operating point, and settling is judged on 100 ns averages of all six outputs.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 100 nA outputs (nA) | 99.40 | 99.30 | 99.56 |
-| 50 nA outputs (nA) | 49.70 | 49.65 | 49.83 |
-| 100 nA output at 0.4 V (nA) | 99.40 | 99.30 | 99.54 |
-| 100 nA output change, 0.4 to 0.9 V (%) | 0.0032 | 0.0051 | 0.027 |
-| 50 nA output change, 0.4 to 0.9 V (%) | 0.0025 | 0.0045 | 0.023 |
-| output change, vdda 1.08 to 1.32 V (%) | 0.00004 | 0.00003 | 0.0053 |
-| v(iref) (mV) | 601.0 | 695.9 | 456.7 |
-| own supply current (µA) | 0.299 | 0.284 | 0.320 |
-| settling to 0.5 % from en (µs) | 1.05 | 0.72 | 1.84 |
-| sleep supply current (nA) | 0.007 | 0.0005 | 0.80 |
-| sleep leakage of one 100 nA output (nA) | 0.005 | 0.00001 | 1.66 |
+| 100 nA outputs (nA) | 99.93 | 100.03 | 100.22 |
+| 50 nA outputs (nA) | 49.71 | 49.61 | 50.01 |
+| 100 nA output at 0.4 V (nA) | 99.86 | 99.83 | 99.98 |
+| 100 nA output change, 0.4 to 0.9 V (%) | 0.0087 | 0.18 | 0.079 |
+| 50 nA output change, 0.4 to 0.9 V (%) | 0.0059 | 0.097 | 0.074 |
+| 100 nA output change, vdda 1.08 to 1.32 V (%) | 0.0012 | 0.0036 | 0.136 |
+| 50 nA output change, vdda 1.08 to 1.32 V (%) | 0.0093 | 0.011 | 0.140 |
+| v(iref) (mV) | 606.8 | 772.1 | 387.2 |
+| own supply current (µA) | 0.486 | 0.281 | 0.774 |
+| settling to 0.5 % from en (µs) | 3.3 | 2.1 | 5.8 |
+| sleep supply current (nA) | 0.013 | 0.012 | 0.36 |
+| sleep leakage of one 100 nA output (nA) | 0.003 | 0.001 | 0.95 |
+| sleep leakage of one 50 nA output (nA) | 0.002 | 0.001 | 0.47 |
 
-The copies are low by v(iref) divided by the 1 GΩ source resistance of the testbench reference (0.60, 0.70 and 0.46 nA). Without that loss the 100 nA outputs are within 0.02 % of nominal at all three corners, and the 50 nA outputs within 0.1 %.
+The 100 nA outputs at ff_hot are read 10 µs after wake-up and are still 0.2 % above their settled value of 99.98 nA. The copies are low by v(iref) divided by the 1 GΩ source resistance of the testbench reference (0.61, 0.77 and 0.39 nA). Apart from that loss the 50 nA outputs are within 0.05 % of nominal at all three corners, and the 100 nA outputs are 0.54 % (tt), 0.80 % (ss_cold) and 0.37 % (ff_hot) high.
+
+The spread over 30 fixed-seed mismatch samples of benches/bias.sp at tt is given below.
+
+| Output | Mean (nA) | σ (nA) | σ/mean (%) |
+|---|---|---|---|
+| ib_opamp | 99.95 | 0.254 | 0.25 |
+| ib_vi | 99.97 | 0.208 | 0.21 |
+| ib_comp | 99.99 | 0.283 | 0.28 |
+| ib_vth | 99.93 | 0.284 | 0.28 |
+| ib_rcp1 | 49.73 | 0.102 | 0.21 |
+| ib_rcp2 | 49.73 | 0.115 | 0.23 |
+
+Over the same 30 samples, settling read 3.1 to 3.5 µs, the output change from 0.4 to 0.9 V at most 0.011 % and the supply change at most 0.005 %.
+
+In the chain the loads hold the outputs at or above the voltages below, read from the load blocks with ideal sinks (build/wip/loads.sp, nominal). The lowest is ib_rcp1 at 0.53 V at ss_cold, so the 0.4 V point of the testbench covers every output.
+
+| Output | tt (V) | ss_cold (V) | ff_hot (V) |
+|---|---|---|---|
+| ib_vth | 0.82 | 0.62 | 1.06 |
+| ib_rcp1 | 0.75 | 0.53 | 1.00 |
+| ib_rcp2 | 0.96 | 0.72 | 1.24 |
+| ib_opamp, ib_vi, ib_comp | 0.82 | 0.62 | 1.06 |
+
+With this block, the convert bench gives gain_ratio 0.907 to 1.033 (σ 0.043) over 8 mismatch samples at tt, and the wakeup bench gives settle_us 7.47 and 9.47 µs at tt and 5.47 and 9.47 µs at ff_hot (-40 and 125 °C) with first_code_lsb at most 0.008. These chain runs used the schematic of every block, and the bias netlist had no wire loads yet.
 
 ## 4 Known limitations
 
-- The pin loss through the source resistance of the reference moves the copies by 0.25 % between ss_cold and ff_hot, because v(iref) is now 0.46 to 0.70 V. It is set by the source that drives the pin, not by this block.
-- At ff, 125 °C the unit drains sit at 0.12 V, only 3.5 VT, so the units are not fully saturated and the output conductance is ten times that at tt. It is still half the 0.05 % target.
-- Settling at ff_hot is 1.84 µs. In sleep the diode-connected reference cascode holds sr at 0.30 V instead of 0.12 V, and the drain-induced barrier lowering of xmr shifts the pin by 4.6 mV, which then recovers through the 1 pF of the pin.
+- Settling misses 3 µs at tt (3.3 µs) and at ff_hot (5.8 µs). The residual is a tail with a time constant of about 3 µs, set by the 1.2 pF of the pin and the 0.55 µS of the degenerated reference. Any step of the pin at wake-up decays only at that rate, and the switch charge and the drain-induced barrier lowering of xmf leave steps of 1 to 7 mV.
+- At ss_cold the output units sit at dr = 0.42 V, so at 0.4 V the cascode has no headroom and the output falls by 0.18 %. At the 0.53 V that the chain gives ib_rcp1 the cascode has 0.1 V.
+- At ff_hot the unit drain sits only 0.07 V (2 VT) above the resistor, because the drain follows the unit Vgs, which is 70 mV at ff, 125 °C. The units are not saturated there, so the 1.4 mV by which the amplifier replica shifts with vdda moves the outputs by 0.14 %, and the output change from 0.4 to 0.9 V is 0.08 %.
+- The resistors take about 21 MΩ of rppd in all.
+- A 100 nA output is one unit, while the reference and the 50 nA outputs are pairs of units in series. The single unit does not carry exactly twice the current of the pair at the same gate voltage, so the 100 nA outputs are 0.4 to 0.8 % high against the 50 nA outputs. Building them as two parallel pairs would remove the error but double their gate charge at wake-up.
+- The pin moves from 0.77 V at ss_cold to 0.39 V at ff_hot, so the 1 GΩ of the testbench reference moves the copies by 0.38 % across the corners.
 
 ## 5 Design failures met
 
@@ -56,20 +87,26 @@ The copies are low by v(iref) divided by the 1 GΩ source resistance of the test
 
 **Output switch acting as a cascode.** A thick-oxide switch in the drain path, with its gate at vdda, set the cascode drain to vdda minus its Vgs and raised the supply sensitivity to 0.32 %. The switches were moved into the unit sources, where the gate has the full rail.
 
-**Output conductance of 0.65 to 1.61 %.** A single thin-oxide cascode with a replica-biased gate does not isolate the unit drain, because its drain-induced barrier lowering moves the unit drain by several millivolts for 0.5 V of output. The same mechanism made the copies 4 % high at ff_hot, where v(iref) fell to 111 mV. The units became thick-oxide devices under regulated cascodes, and the reference got the same regulated cascode. The output change fell to 0.003 to 0.027 % and the copy error to the pin loss alone.
+**Output conductance of 0.65 to 1.61 %.** A single thin-oxide cascode with a replica-biased gate does not isolate the unit drain, because its drain-induced barrier lowering moves the unit drain by several millivolts for 0.5 V of output. The units became thick-oxide devices under regulated cascodes.
 
-**Cascode gates pulled below vss at wake.** The first regulated version pulled the cascode gates to vdda in sleep. At wake the amplifiers saw their gates near the output voltage, drove the gates below vss and cut the reference cascode, and the pin charged by 40 mV. Settling took 3.5 µs. The gates are now clamped to vss in sleep, the switches moved from the unit sources to the unit drains so the unit sources never move, and the reference cascode is held as a diode in sleep.
+**Cascode gates pulled below vss at wake.** The first regulated version pulled the cascode gates to vdda in sleep, and at wake the amplifiers drove them below vss. The gates are clamped to vss in sleep.
 
-**Pin current lost in sleep.** With one shared source switch for all amplifiers, the reference amplifier passed the pin current through xur and the other amplifiers into the clamped cascode gates. At ff, 125 °C this took 26 nA from the pin and shifted it by 24 mV. Each amplifier now has its own source switch, and pk is held at vdda in sleep.
+**Pin current lost in sleep.** With one shared source switch for all amplifiers, the amplifiers took 26 nA from the pin at ff_hot. Each amplifier got its own source switch.
 
-**Ringing of the 50 nA outputs.** A 50 mV output step rang for 250 ns in the 50 nA branches, whose cascodes have half the transconductance. 6 fF on their cascode gates damps the loop.
+**Ringing of the 50 nA outputs.** A 50 mV output step rang for 250 ns in the 50 nA branches until 6 fF was put on their cascode gates.
 
-**Amplifier too long.** Lengthening the amplifiers to 16 µm, to lift the unit drains at ff, 125 °C, put too much gate capacitance on the unit drains and the loops oscillated. They stay at 8 µm.
+**Amplifier too long.** Amplifiers of 16 µm length put too much gate capacitance on the unit drains and the loops oscillated.
 
-**Copy mismatch of 19 % (1σ), degenerated lv units tried and not adopted.** With 8 fixed-seed mismatch samples at tt the copies spread by 12 to 21 % (1σ) of nominal. The thick-oxide units have 2 µm² of gate in weak inversion, so σVth is about 5 mV and gm/I about 25 /V. Units of sg13_lv_nmos W/L 1/40 with 3 MΩ of rppd in the source (0.15 V drop at 50 nA, repeated twice for 100 nA) cut the unit mismatch to 0.27 % in a 40-device array. The block was rebuilt around them with a plain cascode on a shared replica-biased gate, and the mismatch run gave σ of 0.28 to 0.53 % of nominal on the copies. These currents were read while the block was still settling (11 % high at 12 µs), so they only indicate the spread. Three versions failed other figures and none was adopted:
+**Copy mismatch of 13 to 16 % (σ/mean).** The thick-oxide units of 2 µm² in weak inversion gave σ/mean of 15.6 % on ib_vth over 30 mismatch samples at tt. Degenerated lv units of W/L 1/40 on 3 MΩ reached 0.3 % but put several picofarads on the pin and did not settle within 10 µs. The present design keeps degeneration and moves the gate line behind the follower.
 
-- A cascode of W/L 2/1 left the unit drains at 0.08 V above the resistor and moved them by 10 mV between 0.4 and 0.9 V, so the output change was 3 %.
-- A cascode of W/L 4/4 with the unit drain 0.16 V above the resistor gave an output change of 0.07 to 0.11 %. The drain-induced barrier lowering of the thin-oxide cascode still moves the unit drain by 8 to 19 mV over the output range.
-- Wake-up did not settle within 10 µs at any corner. The 14 units put several pF of gate capacitance on the iref pin, and the degenerated reference has an effective transconductance of only 0.5 µS, so the pin time constant is about 16 µs. At wake the unit sources and resistors rise by 0.15 V and push the pin up by 0.2 V through the gate-source capacitance. Opening the bias diode in sleep kept the sleep pin voltage at its active level but did not remove the kick.
+**Settling read as 10 µs under mismatch.** Trapezoidal integration leaves an alternation from one time point to the next on the output source currents, ±6 % in some mismatch samples, which never decays. The testbench compared single points with the 0.5 % band, so every sample read the full window. Settling is now judged on 100 ns averages.
 
-Degeneration is the right cure for the matching, but it needs a low-impedance driver between the iref pin and the unit gate line and a gain-boosted cascode whose set point follows the resistor drop. The present single-transistor amplifiers cannot provide that set point, because their threshold spans 0.12 to 0.36 V over the corners.
+**Pin 0.4 V above its active level in sleep.** The first sleep switch from the pin to the follower drain was a thick-oxide PMOS with its bulk at vdda, which barely conducted at 0.6 V. It was replaced by a minimum transmission gate.
+
+**Reference cascode leaking in sleep at ff_hot.** A self-cascode on the gate line (W/L 90) set the reference drain 3.6 VT above the resistor, but at ff, 125 °C it carried the whole pin current at zero Vgs in sleep, and the pin then had to charge by 0.18 V at wake. In sleep the reference drain also sat at a different level than when enabled, so the gate line was 3 mV off at ss_cold. The reference diode xcr became the twin of xmf, with a series switch, so the reference drain equals the gate line in both states.
+
+**Output cascodes leaking into the reference.** In sleep the source holders pass whatever leaks through the output cascodes into the reference resistor. Cascodes of W/L 4/1 leaked about 5 nA at ff_hot and moved the sleep level of the gate line by 10 mV. They are now W/L 2/2.
+
+**Pin step from the follower.** xmf sees 0.3 V across it as the sleep diode and 0.9 V as the follower, and its barrier lowering moved the pin by 8 to 13 mV between sleep and wake-up. A thick-oxide follower removed the step but put the pin at 1.15 V at ss_cold. xmf and xcr were lengthened to 20 µm, and the follower current was raised by 12 % through the width of xuf, which leaves 1.1 mV at tt and 4.5 mV at ff_hot.
+
+**Amplifier offset at ff_hot.** The replica load xnr, first W/L 1/4, sat at 90 mV at ff, 125 °C, out of saturation, while the output loads sat at 0.27 V. Every output drain was 10 mV below dr and the supply change was 0.30 %. Loads of W/L 0.3/10 cut the offset to 2 mV and the supply change to 0.14 %. PMOS amplifiers of W/L 4/4 cut it no further and slowed wake-up to 7 µs.

@@ -42,6 +42,10 @@ All figures come from benches/comparator.sp. inp ramps at 3.4 mV/µs, inn is 0.2
 
 **Offset at ff_hot.** With L = 1 µm loads and a W/L 8/1 input pair the comparator tripped 1.9 µs early at ff_hot (about 6 mV), and the trip point moved 340 ns between 1.08 and 1.32 V. The mirror ran at Vds near 3VT, which left a first-stage gain of about 5, and drain-induced barrier lowering in xn2 at Vds = vdda/2 shifted its trip level. Longer devices (L = 4 µm in the mirror, xn2 and the bias copies, L = 2 µm in the input pair) brought the delay to 0.52 µs and its supply term to 10 ns.
 
+**Larger input pair and mirror.** To cut the offset, the pair was enlarged to W/L 32/4 and the mirror to W/L 6/24, with xn2 at W/L 8/24. The static offset fell from σ 2.1 to 0.49 mV (hand mismatch runs of the DC sweep, tt, 30 seeds), but the delay rose to 3.2 µs at tt and 2.1 µs at ff_hot, because o1 now charges the large gate of xn2. With xn2 at W/L 2.67/8 the delay was still 1.86 µs at tt and the systematic offset grew to +0.35 mV, from the channel-length difference between xn2 and the mirror. The version is not in use.
+
 ## 6 Open issues
 
-The delay varies from 0.52 to 0.85 µs over the corners, which is a count offset of about 2.6 counts that drifts with temperature. The wake-up from en was not simulated on its own, and the delay at ss_cold is within 0.15 µs of the 1 µs limit.
+The static input offset is σ 2.16 mV (benches/comparator.sp, figure offset_mv from a DC sweep of inp, tt, 30 samples, range −5.5 to +3.4 mV). Against vthtop of 289 mV (benches/vi.sp, tt) this is 0.75 % of the gain, above the 0.3 % share allowed for the comparator. Most of it is the W/L 1/4 mirror (4 µm²).
+
+The delay at tt is 0.84 µs at −40 °C, 0.80 µs at 25 °C and 0.65 µs at 125 °C (benches/comparator.sp, no mismatch), a change of 0.20 µs or 1.6 counts at 8 MHz across the range. The delay varies from 0.52 to 0.85 µs over the corners, which is a count offset of about 2.6 counts that drifts with temperature. The wake-up from en was not simulated on its own, and the delay at ss_cold is within 0.15 µs of the 1 µs limit.

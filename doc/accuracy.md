@@ -1,0 +1,52 @@
+# Accuracy budget
+
+## 1 Gain spread from mismatch
+
+The conversion gain goes as ib_vth·(R2/R1)·(vptat + Vos)/(ib_rcp1·ib_rcp2), times the copy ratios of vi_mirror, recip and the itc mirror, so every copy error and offset moves the gain one for one. The table gives each contributor's sigma of the gain. Each figure comes from 30 fixed-seed mismatch samples of the block's own testbench at tt (`signoff sim CONFIG BENCH --corner tt --samples 30`, with a sigma/mean row on the figure named), on the circuits of this release unless noted.
+
+| Contributor | Bench figure | Sigma of the figure | Sigma of the gain |
+|---|---|---|---|
+| Bias copies ib_vth, ib_rcp1, ib_rcp2 | bias.i_vth_na, i_rcp1_na, i_rcp2_na | 0.28, 0.21, 0.23 % | 0.42 % |
+| Op-amp offset | opamp.offset_mv | 6.01 mV | 2.51 % (against vptat of 239 mV) |
+| V-to-I copy and sink | vi.ia_ratio_pct | 1.77 % | 1.77 % |
+| Translinear loop | recip.loop_product | 1.06 % | 1.06 % |
+| Threshold mirror | itc.mirror_ratio | 0.27 % | 0.27 % |
+| Comparator offset | comparator.offset_mv | 2.16 mV | 0.87 % (against v(vth) of 249 mV) |
+| R1 against R2 | rppd unit of 49 µm, 100 instances | 0.43 % a unit | 0.13 % (13 units in R1, about 100 in R2) |
+| PTAT core | ptat_core.vptat_mv, drawn core, xm9 at l = 30 µm | 0.97 % | 0.97 % |
+| Root sum | | | 3.5 % |
+
+The whole chain gave a gain of 0.981 to 1.090 (sigma 3.5 % of the mean) over the 8 samples of function_mismatch in `signoff run signoff/bertemp.toml` (the run named in section 2 of the README), which is met against 0.87 to 1.16. The design aim, that every corner's gain plus and minus three sigma stays inside the gain-trim reach of 0.85 to 1.16, is not met: with corners at 0.923 to 1.094 and a sigma of 3.5 %, the ends reach 0.83 and 1.21. The op-amp offset and the sink ratio of vi_mirror carry three quarters of the variance. A degenerated op-amp load reached 1.04 mV and a larger comparator pair 0.49 mV, but both broke the phase margin or the delay (doc/notes/opamp.md, doc/notes/comparator.md), so neither is in this release.
+
+## 2 Trimmed residual
+
+The error row is judged on the whole chain after the two-point trim at 25 and 105 °C (`bertemp.error_bench`). The shares that the block testbenches give are listed below, as residuals against a line through 25 and 105 °C. The PTAT core and comparator testbenches read only -40, 25 and 125 °C, so their residuals come from a parabola through those three points.
+
+| Block | Figure | tt | ss process | ff process |
+|---|---|---|---|---|
+| recip | residual at -40 / 125 °C | 0.80 / 0.55 °C | 0.85 / 0.79 °C | 0.64 / -0.91 °C |
+| itc mirror | residual at 125 °C | | | 0.09 °C |
+| ptat_core (drawn), 1.08 and 1.32 V | residual at -40 / 125 °C | 1.04 to 1.09 / 0.22 °C | 0.61 to 0.64 / 0.13 °C | 1.96 to 2.00 / 0.42 °C |
+| comparator | residual at -40 / 125 °C from its delay | -0.18 / -0.04 °C | | |
+
+The recip figures come from benches/recip.sp (doc/notes/recip.md), the itc figure from benches/itc.sp, the PTAT figures from benches/ptat_core.sp on the drawn core at both supplies (`signoff sim` on the three corners with `--at vdd=1.08,1.32`), and the comparator delays of 0.84, 0.80 and 0.65 µs from benches/comparator.sp at tt (doc/corner_crossings.md). The PTAT core's own curvature is the largest share at -40 °C, about 1 °C at tt and 2 °C with ff devices. The leakage into every node of the loop and the ramp at ff, 125 °C is tabulated in doc/notes/recip.md and doc/notes/itc.md. The -3.3 °C that the reciprocal block gave at ff_hot was not leakage but the exp(-Vds/VT) terms of its diodes at 63 mV, and longer devices brought it to -0.9 °C.
+
+## 3 Trim readings
+
+Production averages 16 conversions for each trim reading. A transient is noiseless, so 16 conversions of the testbench would give one code 16 times. The error bench therefore takes the expected value of the mean, which is the preload plus the ramp time in clock periods plus the sequencer's count latency of two clocks less half a clock (`Conversion.mean_code` in bertemp/chain.py). The readings after trim, at -40, 25 and 125 °C, stay single codes. A gain code outside 0 to 31 fails the trim with an error, as an offset outside -512 to 511 does.
+
+## 4 Noise of one conversion
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of one conversion is an estimate from .noise, made by benches/noise.sp with the analog section held in its counting state. The ramp node is held by a source at the threshold. The charging current's noise is weighted by the ramp's window |sin(πfT)/(πf)|² from 10 Hz to 100 MHz. The comparator's noise, with that of the threshold string, is read at the first-stage output at its balance point and referred to the ramp through the stage's DC gain. Both are turned into clock periods through the ramp slope.
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| Charging current (nA) | 13.44 | 9.11 |
+| Ramp time (µs) | 75.2 | 91.2 |
+| Charge noise (fC rms) | 0.91 | 0.68 |
+| Comparator and threshold noise (µV rms) | 162 | 194 |
+| From the current (LSB rms) | 0.54 | 0.59 |
+| From the comparator (LSB rms) | 0.39 | 0.62 |
+| One conversion (LSB rms) | 0.67 | 0.86 |
+
+The figures come from `signoff sim signoff/bertemp.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the circuits of this release. At ss_cold the bench found no balance point of the first stage within 50 mV of the threshold and stopped, so that corner has no figure. An earlier run of the same bench, before the last PTAT change, gave 0.64 LSB from the current at ss_cold, with a comparator term that was not credible (a first-stage gain of 6,100 against 54 at tt). One conversion thus carries about 0.35 to 0.45 °C rms. Averaged over 16 conversions, each trim reading carries a quarter of that, about 0.1 °C rms, which moves the trimmed line by up to 0.3 °C (3 sigma) at -40 °C. The single readings after trim carry the full 0.35 to 0.45 °C rms on top of the figures of the error row.

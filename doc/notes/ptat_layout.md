@@ -1,0 +1,47 @@
+# PTAT generator layout
+
+## 1 Floor plan
+
+The core is drawn by layout/ptat_core.py, a klayout.db script that places the kit's PCells one at a time (`make layout`, written to build/layout/ptat_core.gds, never committed). Devices sit in two rows around one routing channel. Every net has one Metal3 track in the channel. Each device terminal reaches its track by a vertical stub, on Metal2 from the lower row and on Metal4 from the upper row, so stubs of the two rows never cross on one layer. Source and drain stripes on one net are strapped on Metal1, on the near side of the fingers and beyond the gate bar, so a device of 86 fingers has three stubs.
+
+The rows hold the following groups, from left to right.
+
+| Row | Groups |
+|---|---|
+| Lower | thick-oxide supply switch and start-up pull-up (well on vdda), PMOS mirror and level-shift cascodes (well on vsw), xpd1 and xpd2 (wells on their sources), cell 1 pair, cell 1 cascodes, xmc3, xms1, loop resistor xr1 |
+| Upper | cell 2 cascodes, xms2, output sink xm9, cell 2 pair, thick-oxide cascode bias, start-up and sleep clamps, kick capacitor xskc |
+
+## 2 Matching
+
+The matching devices are placed as follows.
+
+| Devices | Arrangement |
+|---|---|
+| xm1, xm2 (cell 1) | xm2 in three parts of 21, 1 and 21 fingers around the two single fingers of xm1, one dummy finger at each end, common centroid along the row |
+| xmc1, xmc2 | the same order as xm1 and xm2, directly beside them |
+| xm7, xm8 (cell 2) | xm8 in parts of 42, 2 and 42 fingers around two pairs of xm7 fingers, dummies at the ends |
+| xmc7, xmc8 | the same order as xm7 and xm8 |
+| xpam, xpbm, xpcm, xpdm | one 20-finger array on a common source. Drain stripes run B C B C A D C B C B, so xpbm and xpcm are centred, and xpam and xpdm sit beside the centre |
+| xr1 | one rppd PCell of ten equal segments |
+
+Dummies have gate, source and drain on vss, and LVS drops them as shorted devices.
+
+## 3 Results
+
+The figures below come from `signoff run signoff/ptat.toml` on the drawn core with xr1 at l = 60 µm.
+
+| Check | Result |
+|---|---|
+| DRC (kit deck, antennas and density aside) | clean |
+| LVS | matched |
+| Area | 38,835 µm² (379 × 102 µm) |
+| Extracted wiring capacitance | 878 fF in all |
+| ptat_startup_drawn, tt / ss_cold / ff_hot | 4.16 / 3.97 / 3.85 µs (limit 5 µs) |
+
+## 4 Design failures
+
+**Start-up of 6.0 to 7.7 µs after extraction.** The first drawing gave every source and drain stripe its own stub, 520 stubs in all, and the mirror gate pg, g1 and g2 carried 80 to 140 fF of wiring against a few fF estimated in the schematic. The loop overshot to 0.49 V at wake and rang. Strapping the stripes (202 stubs), moving the cell-2 cascodes beside the output sink and widening the track pitch from 0.5 to 0.8 µm brought it to 5.4 to 6.4 µs. Removing single nets' capacitance in the extracted netlist showed no dominant node, and a weaker kick or a faster kick release changed nothing. The loop current was then raised by shortening xr1 from 87 to 60 µm per segment (450 to 310 kΩ), which took the start-up to 3.8 to 4.2 µs and moved vptat by +0.6 % at ss_cold.
+
+**Off-grid vias.** Stub centres taken from PCell shapes fell off the 5 nm grid and split vias into shapes that were not 0.19 µm square. All landing points are snapped to the grid.
+
+**Minimum areas.** Single via landings on Metal1 to Metal3 were below the minimum area. Metal1 landings are 0.21 × 0.44 µm, and the Metal2 and Metal3 pads of the upper row are drawn away from the gate pad beside them.
