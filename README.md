@@ -88,8 +88,8 @@ One whole-chain conversion at tt takes 83.7 s of CPU on one core with the
 extracted core (measured with `/usr/bin/time ngspice -b` on the deck that
 `signoff run` wrote for convert at tt), against 24.4 s before the core was
 drawn and the bias and translinear devices were enlarged. The whole of
-`.ci/run` on a clean clone took CI_MINUTES minutes of wall time on this 8-core
-machine.
+`.ci/run` on a clean clone took 26 minutes of wall time on this 8-core
+machine (146 minutes of CPU), while a run of `make crossings` shared it.
 
 ## 4 Verification
 

@@ -70,3 +70,18 @@ clock pin (20.4 µs) and a smooth tanh clock edge (during the supply ramp)
 stopped earlier. Runs with backward Euler (Gear of order 1) were stopped
 unfinished after an hour of CPU, which is too long for CI in any case. The
 power row stays pending until the run completes.
+
+**Power of the gate netlist taken from OpenSTA.** The sequencer alone on kit
+cells, with its pins driven as in the macro and the clock through 500 Ω with
+2 ns edges, was run four more ways. Trapezoidal integration with KLU or with
+the Sparse solver stopped at 30.25 µs, Gear at 5.9 µs, Gear with Sparse at
+10.0 µs, Gear at reltol 1e-3 at 2.7 µs, and 200 fF on the clock pin at
+25.4 µs, always 0.6 to 0.9 ns into a clock edge with a step of 2.5e-20 s at
+the clock node. The trapezoidal runs took 29 minutes of CPU for those 30 µs.
+The power row therefore sums the analog supply over 64 counting clocks of a
+whole-chain conversion (analog_uw and pins_uw of benches/convert.sp) and the
+sequencer's gates from OpenSTA's report_power, with the switching activity
+of the gate netlist in Icarus over the same clocks (bertemp/power_bench.py).
+The clock pin feeds the 36 flip-flops directly in that netlist, so every
+clock pin sees the 2 ns edge of the source, and the internal power of the
+flip-flops is 94 % of the 19.0 µW.
