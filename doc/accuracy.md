@@ -31,6 +31,16 @@ The error row is judged on the whole chain after the two-point trim at 25 and 10
 
 The recip figures come from benches/recip.sp (doc/notes/recip.md), the itc figure from benches/itc.sp, the PTAT figures from benches/ptat_core.sp on the drawn core at both supplies (`signoff sim` on the three corners with `--at vdd=1.08,1.32`), and the comparator delays of 0.84, 0.80 and 0.65 µs from benches/comparator.sp at tt (doc/corner_crossings.md). The PTAT core's own curvature is the largest share at -40 °C, about 1 °C at tt and 2 °C with ff devices. The leakage into every node of the loop and the ramp at ff, 125 °C is tabulated in doc/notes/recip.md and doc/notes/itc.md. The -3.3 °C that the reciprocal block gave at ff_hot was not leakage but the exp(-Vds/VT) terms of its diodes at 63 mV, and longer devices brought it to -0.9 °C.
 
+The error row stays pending. The attempts so far, each from `signoff run signoff/bertemp.toml`, are listed below with the worst trimmed error at tt, ss_cold and ff_hot.
+
+| Attempt | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| First whole chain, schematic core | 2.5 °C | 3.5 °C | 6.5 °C |
+| Translinear devices at L = 5 µm, matched bias, drawn core with xr1 at 310 kΩ and xm9 at l = 30 µm | 5.5 °C | 8.5 °C | 2.0 to 2.5 °C |
+| The same with xm9 at l = 20 µm | 2.5 °C | 3.5 °C | 3.0 °C |
+
+Every corner reads 2.0 to 2.5 °C high at -40 °C, where the PTAT core's curvature and the reciprocal block's residual add (section 2 gives about 1 to 2 °C and 0.6 to 0.9 °C), and the single final reading adds up to a quarter of a degree of quantisation. With ss and ff devices the 125 °C reading is 2.5 to 3.5 °C off as well.
+
 ## 3 Trim readings
 
 Production averages 16 conversions for each trim reading. A transient is noiseless, so 16 conversions of the testbench would give one code 16 times. The error bench therefore takes the expected value of the mean, which is the preload plus the ramp time in clock periods plus the sequencer's count latency of two clocks less half a clock (`Conversion.mean_code` in bertemp/chain.py). The readings after trim, at -40, 25 and 125 °C, stay single codes. A gain code outside 0 to 31 fails the trim with an error, as an offset outside -512 to 511 does.
