@@ -29,7 +29,7 @@ The error row is judged on the whole chain after the two-point trim at 25 and 10
 | ptat_core (drawn), 1.08 and 1.32 V | residual at -40 / 125 °C | 1.04 to 1.09 / 0.22 °C | 0.61 to 0.64 / 0.13 °C | 1.96 to 2.00 / 0.42 °C |
 | comparator | residual at -40 / 125 °C from its delay | -0.18 / -0.04 °C | | |
 
-The recip figures come from benches/recip.sp (doc/notes/recip.md), the itc figure from benches/itc.sp, the PTAT figures from benches/ptat_core.sp on the drawn core at both supplies (`signoff sim` on the three corners with `--at vdd=1.08,1.32`), and the comparator delays of 0.84, 0.80 and 0.65 µs from benches/comparator.sp at tt (doc/corner_crossings.md). The PTAT core's own curvature is the largest share at -40 °C, about 1 °C at tt and 2 °C with ff devices. The leakage into every node of the loop and the ramp at ff, 125 °C is tabulated in doc/notes/recip.md and doc/notes/itc.md. The -3.3 °C that the reciprocal block gave at ff_hot was not leakage but the exp(-Vds/VT) terms of its diodes at 63 mV, and longer devices brought it to -0.9 °C.
+The recip figures come from benches/recip.sp (doc/notes/recip.md), the itc figure from benches/itc.sp, the PTAT figures from benches/ptat_core.sp on the drawn core at both supplies (`signoff sim` on the three corners with `--at vdd=1.08,1.32`), and the comparator delays of 0.84, 0.80 and 0.65 µs from benches/comparator.sp at tt (doc/notes/comparator.md). The PTAT core's own curvature is the largest share at -40 °C, about 1 °C at tt and 2 °C with ff devices. The leakage into every node of the loop and the ramp at ff, 125 °C is tabulated in doc/notes/recip.md and doc/notes/itc.md. The -3.3 °C that the reciprocal block gave at ff_hot was not leakage but the exp(-Vds/VT) terms of its diodes at 63 mV, and longer devices brought it to -0.9 °C.
 
 The error row stays pending. The attempts so far, each from `signoff run signoff/bertemp.toml`, are listed below with the worst trimmed error at tt, ss_cold and ff_hot.
 

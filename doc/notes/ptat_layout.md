@@ -28,7 +28,7 @@ Dummies have gate, source and drain on vss, and LVS drops them as shorted device
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ptat.toml` on the drawn core with xr1 at l = 60 µm.
+The figures below come from `signoff run signoff/ptat.toml` (the clean-clone CI run of the README) on the drawn core with xr1 at l = 60 µm and xm9 at l = 20 µm.
 
 | Check | Result |
 |---|---|
@@ -36,7 +36,7 @@ The figures below come from `signoff run signoff/ptat.toml` on the drawn core wi
 | LVS | matched |
 | Area | 38,835 µm² (379 × 102 µm) |
 | Extracted wiring capacitance | 878 fF in all |
-| ptat_startup_drawn, tt / ss_cold / ff_hot | 4.16 / 3.97 / 3.85 µs (limit 5 µs) |
+| ptat_startup_drawn, tt / ss_cold / ff_hot | 4.37 / 4.67 / 3.89 µs (limit 5 µs) |
 
 ## 4 Design failures
 
@@ -45,3 +45,5 @@ The figures below come from `signoff run signoff/ptat.toml` on the drawn core wi
 **Off-grid vias.** Stub centres taken from PCell shapes fell off the 5 nm grid and split vias into shapes that were not 0.19 µm square. All landing points are snapped to the grid.
 
 **Minimum areas.** Single via landings on Metal1 to Metal3 were below the minimum area. Metal1 landings are 0.21 × 0.44 µm, and the Metal2 and Metal3 pads of the upper row are drawn away from the gate pad beside them.
+
+**vptat moved with the supply at 125 °C.** With the 310 kΩ xr1 and xm9 at l = 30 µm, vptat at 125 °C moved by 0.84 % (tt) and 1.3 % (ss) between 1.08 and 1.32 V, against 0.04 % at 450 kΩ, and the trimmed error rose to 5.5 °C at tt and 8.5 °C at ss_cold. xm9 at l = 20 µm brought the shift back to 0.04 %, and the drawn core then starts in 3.9 to 4.7 µs.
