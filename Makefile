@@ -14,7 +14,7 @@ GATES    := build/synth/bertemp_seq_gates.sp
 LAYOUT   := build/layout/ptat_core.gds
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all layout convert test pytest signoff clean
+.PHONY: all layout convert test pytest signoff clean flow model-sweep plots clock-check
 
 all: $(COSIM) $(GATES) $(LAYOUT)
 
@@ -100,6 +100,37 @@ doc/figures/ptat_core_layout.png: $(LAYOUT) layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$(LAYOUT) -rd png=$@
 
 # ----------------------------------------------------------------------------
+# Whole chain with the clock through its pin, outside CI
+# ----------------------------------------------------------------------------
+
+clock-check: all
+	rm -rf build/clock_check
+	signoff sim benches/clock.toml clock --corner tt,ss_cold,ff_hot --out build/clock_check -j 3
+
+# ----------------------------------------------------------------------------
+# Sequencer layout
+# ----------------------------------------------------------------------------
+
+flow:
+	bash flow/run_flow.sh
+
+# ----------------------------------------------------------------------------
+# Model sweep at every corner, for the datasheet
+# ----------------------------------------------------------------------------
+
+# Each corner's 5 C sweep after trim is collected into doc/model_sweep.csv.
+model-sweep: all
+	rm -rf build/model_sweep
+	signoff sim signoff/bertemp.toml model_mismatch --corner tt,ss_cold,ff_hot --samples 0 \
+	    --out build/model_sweep -j 3
+	$(PYTHON) -m bertemp.sweep_table build/model_sweep --output doc/model_sweep.csv
+
+# Datasheet curves, from the model sweep and the last `make signoff` run.
+plots: doc/model_sweep.csv
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) -m bertemp.plots doc/model_sweep.csv build/signoff/bertemp --output doc/figures
+
+# ----------------------------------------------------------------------------
 # Main job and checks
 # ----------------------------------------------------------------------------
 
@@ -108,7 +139,7 @@ convert: all
 
 pytest:
 	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet pytest
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests flow/test_flow_report.py
 
 signoff: all
 	@for config in $(CONFIGS); do \

@@ -11,10 +11,7 @@ iref 0 iref 100n
 rref iref 0 1g
 cref iref 0 1p
 
-* clock, 8 MHz, as a logic signal
-aclk 0 clk clock_8mhz
-.model clock_8mhz d_osc cntl_array=[-1 1] freq_array=[8e6 8e6] duty_cycle=0.5
-+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12
+* The clock comes from the deck, which includes benches/clock_logic.inc.
 
 * control pins
 ven    en_source    0 pwl(0 0 0.5u 0 0.502u {vdd})

@@ -9,6 +9,7 @@ Bertemp supply sensitivity
 
 .param gain_code=15 offset_code=0
 .include benches/macro_pins.inc
+.include benches/clock_logic.inc
 
 .control
 set num_threads=1

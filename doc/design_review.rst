@@ -156,17 +156,17 @@ state of each.
      - done stays high for up to three clocks after start, so a controller that
        waits for done high right after start reads the previous code.
      - Minor
-     - State in the pin table that done falls within three clocks of start
-       and must be seen low before the next high is taken, and test that
-       sequence in the logic bench. Neither is built yet.
-     - ``signoff/pending`` (review-done-after-start)
+     - The pin table states that done falls within three clocks of start
+       and must be seen low before the next high is taken. The logic
+       testbench checks that sequence on every conversion started from DONE.
+     - ``logic_bench``, datasheet section 2
    * - S4
      - With en tied high the sequencer is never reset and can power up in DONE
        with a false code.
      - Minor
-     - State in the pin table that en must be held low until both supplies
-       are in range and must not be tied high. Not written yet.
-     - ``signoff/pending`` (review-en-at-power-up)
+     - The pin table states that en must be held low until both supplies
+       are in range and must never be tied high.
+     - ``logic_reset``, datasheet section 2
 
 The corner, mismatch and layout work found the cases below. The new bias
 block was read against the specification and the architecture by a reviewer
@@ -222,8 +222,9 @@ who had no part in it, and its cases are T5 to T7.
        ff_hot, 125 °C takes 13.5 µs instead of about 9.5 µs.
      - Serious
      - Hold ib_rcp1 and ib_rcp2 at vdda in sleep, or drop the source holders
-       of the 50 nA units. Not applied yet.
-     - ``wakeup_settle``, ``signoff/pending`` (review-bias-sleep-load)
+       of the 50 nA units. Not applied: the wake-up meets its row at every
+       corner, with 15.5 µs against 20 µs at ff_hot and 125 °C.
+     - ``wakeup_settle``
    * - T6
      - The bias units run 2 VT above their resistors at ff, 125 °C, and the
        amplifier current follows vdda through 1.5 MΩ. The gain factor then
