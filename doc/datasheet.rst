@@ -114,8 +114,8 @@ extracted layout of the PTAT generator, and the run that made it. Every
 transistor row of the whole chain simulates the extracted PTAT generator,
 with capacitance only, and the other blocks as schematics with estimated
 wire loads. Run A is ``signoff run signoff/bertemp.toml`` and run B
-``signoff run signoff/ptat.toml``, both on 2026-12-23 on the release
-recorded in the README, ngspice 45 on the kit's models.
+``signoff run signoff/ptat.toml``, both made by the clean-clone ``.ci/run``
+of commit df4d6ad on 2026-12-23, ngspice 45 on the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -338,10 +338,37 @@ and ``make plots`` draws both.
 .. image:: figures/code_vs_temperature.png
    :width: 100%
 
-Every corner reads high at -40 °C, where the PTAT core's curvature (1 to 2 °C)
-and the reciprocal loop's residual (0.6 to 0.9 °C) add. At 125 °C the ss and
-ff devices add 2.5 to 3.5 °C. The shares of each block are tabulated in
-``doc/accuracy.md``.
+Every corner reads high at -40 °C, where the PTAT core's curvature and the
+reciprocal loop's residual add, and at 125 °C the leakage of ff devices pulls
+the code low. The shares of the blocks after a 25/105 °C trim are tabulated
+below, from their own testbenches (``doc/accuracy.md``, section 2, with the
+runs named there). Ranges span the tt, ss and ff devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Term
+     - -40 °C
+     - 125 °C
+   * - PTAT core curvature, drawn core
+     - 0.61 to 2.00 °C
+     - 0.13 to 0.42 °C
+   * - reciprocal loop residual
+     - 0.64 to 0.85 °C
+     - -0.91 to 0.79 °C
+   * - comparator delay, tt
+     - -0.18 °C
+     - -0.04 °C
+   * - threshold mirror, ff
+     -
+     - 0.09 °C
+   * - quantisation of the final code
+     - up to 0.5 °C
+     - up to 0.5 °C
+   * - noise of one conversion, estimate
+     - 0.35 to 0.45 °C rms
+     - 0.35 to 0.45 °C rms
 
 8.2 Mismatch
 ------------

@@ -106,7 +106,7 @@ is not met yet stands in ``signoff/pending`` with its best figure.
      - Minor
      - 11-bit elapsed counter for the time-out and a 13-bit saturating
        accumulator, clamped to 0 and 1023 at the output.
-     - ``logic_bench`` (pending) at offsets −512 and +511 with N from 0 to 2,047
+     - ``logic_bench`` at offsets −512 and +511 with N from 0 to 2,047
    * - R13
      - Unused state codes, an asynchronous reset release and no recovery from
        a stopped clock.
@@ -115,7 +115,7 @@ is not met yet stands in ``signoff/pending`` with its best figure.
        register set in WAKE and COUNT (held one clock into DONE so the code
        settles before the bias is cut), en is released synchronously, and en
        low recovers a stopped clock.
-     - ``logic_reset`` (pending), ``logic_bench`` (pending)
+     - ``logic_reset``, ``logic_bench``
 
 A second reading of the architecture against the specification found the
 cases below. They are entered as they held for the architecture, with the
@@ -139,10 +139,10 @@ state of each.
      - Serious
      - Average at least 16 conversions for each trim reading, keeping the
        fraction (the trim procedure accepts lists of codes), and add a noise
-       term estimated from .noise to the budget. The noise estimate is not
-       made yet.
-     - ``signoff/pending`` (review-noise), ``tests/test_trim.py`` for the
-       averaged readings
+       term estimated from .noise to the budget. The estimate is 0.67 to
+       0.86 LSB rms a conversion (``doc/accuracy.md``, section 4).
+     - ``benches/noise.sp``, ``tests/test_trim.py`` for the averaged
+       readings
    * - S2
      - The first-code row can pass by comparing two identical wake-ups: every
        conversion starts from sleep, so a later conversion is no settled

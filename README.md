@@ -56,8 +56,9 @@ models.
 | flow_violations | 0 | 0 | after detailed routing | routed sequencer | met |
 
 The figures come from `signoff run signoff/bertemp.toml` and
-`signoff run signoff/ptat.toml` on 2026-12-23, the runs recorded below
-(reports in `build/signoff/NAME/report.json`). A row marked pending is listed
+`signoff run signoff/ptat.toml` in the clean-clone `.ci/run` of commit
+df4d6ad on 2026-12-23 (verdicts SIGNOFF OPEN and SIGNOFF PASS, all four
+planted faults caught), with reports in `build/signoff/NAME/report.json`. A row marked pending is listed
 with its reason in `signoff/pending`, which CI prints. The mismatch
 contributors, the trimmed residual by block and the noise estimate are in
 `doc/accuracy.md`, the corner crossings in `doc/corner_crossings.md`.
@@ -103,7 +104,9 @@ means that every failing item is on the pending list.
 
 One whole-chain conversion at tt takes 67.5 s of CPU on one core with the
 extracted core (`/usr/bin/time ngspice -b` on the deck that the model bench
-wrote for 25 °C at tt). CI_TIME_SENTENCE
+wrote for 25 °C at tt). The whole of `.ci/run` on a clean clone of commit
+df4d6ad took 1,762 s (29.4 minutes) of wall time on this 8-core machine,
+with nothing else running.
 
 ## 4 Verification
 
