@@ -223,7 +223,8 @@ who had no part in it, and its cases are T5 to T7.
      - Serious
      - Hold ib_rcp1 and ib_rcp2 at vdda in sleep, or drop the source holders
        of the 50 nA units. Not applied: the wake-up meets its row at every
-       corner, with 15.5 µs against 20 µs at ff_hot and 125 °C.
+       corner against 20 µs, with 13.5 µs at ff_hot and 125 °C and 15.5 µs
+       at worst (ss_cold, -40 °C).
      - ``wakeup_settle``
    * - T6
      - The bias units run 2 VT above their resistors at ff, 125 °C, and the

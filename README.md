@@ -106,7 +106,8 @@ One whole-chain conversion at tt takes 67.5 s of CPU on one core with the
 extracted core (`/usr/bin/time ngspice -b` on the deck that the model bench
 wrote for 25 °C at tt). The whole of `.ci/run` on a clean clone of commit
 df4d6ad took 1,762 s (29.4 minutes) of wall time on this 8-core machine,
-with nothing else running.
+with nothing else running. A second clean-clone run, on commit 01044c1
+(a change to the docs only), took 1,717 s and printed the same figures.
 
 ## 4 Verification
 
