@@ -254,6 +254,14 @@ def fit_wake(values, wake_ns=WAKE_NS):
 
     A current short of its final value by a share eps at release, settling
     with time constant tau, lengthens the ramp by eps * tau.
+
+    The currents are read as printed by ngspice's echo, to six digits, so a
+    lag below about 0.35 ns reads as zero. Where the readings give no tau
+    between 0 and the wake time (a lag or eps of zero, or of opposite
+    signs), tau is set to WAKE_TAU_DEFAULT_NS and wake_tau_fitted is 0. tau
+    only scales the lag of a ramp released later than wake_at_ns after
+    wake-up; the sequencer releases every ramp at wake_at_ns, where the lag
+    is wake_lag_ns whatever tau is.
     """
     final = values["wake_final"]
     if final <= 0:
@@ -261,9 +269,11 @@ def fit_wake(values, wake_ns=WAKE_NS):
     eps = values["wake_current"] / final - 1
     lag_ns = values["wake_span"] * (1 - values["wake_mean"] / final) * 1e9
     tau_ns = -lag_ns / eps if eps != 0 else 0.0
-    if not 0 < tau_ns < wake_ns:
+    fitted = 0 < tau_ns < wake_ns
+    if not fitted:
         tau_ns = WAKE_TAU_DEFAULT_NS
-    return {"wake_at_ns": wake_ns, "wake_lag_ns": lag_ns, "wake_tau_ns": tau_ns}
+    return {"wake_at_ns": wake_ns, "wake_lag_ns": lag_ns, "wake_tau_ns": tau_ns,
+            "wake_tau_fitted": int(fitted)}
 
 
 # ----------------------------------------------------------------------------

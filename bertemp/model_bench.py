@@ -54,6 +54,7 @@ def main():
 
     for name in model.TERMS:
         figures[f"term_{name}"] = f"{terms[name]:.6g}"
+    figures["wake_tau_fitted"] = terms["wake_tau_fitted"]
     figures["agreement_lsb"] = max(abs(difference) for difference in differences)
     chain.report(figures)
     return 0

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import shutil
 
 import pytest
 
@@ -105,7 +104,6 @@ def test_stale_gate_netlist_fails(tmp_path, monkeypatch):
         logic_bench.seq_reset(tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_simulation_that_stops_early_fails(tmp_path):
     source = tmp_path / "stops.sv"
     source.write_text("module stops;\n"
@@ -116,7 +114,6 @@ def test_simulation_that_stops_early_fails(tmp_path):
         logic_bench.simulate(tmp_path, image, "stops")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_compile_error_fails(tmp_path):
     source = tmp_path / "broken.sv"
     source.write_text("module broken;\n  initial $display(\"x\")\nendmodule\n")

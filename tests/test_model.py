@@ -2,8 +2,6 @@
 # test_model.py    Model term fitting and model runs
 # ----------------------------------------------------------------------------
 
-import shutil
-
 import numpy
 import pytest
 
@@ -146,6 +144,15 @@ def test_wake_fit_of_an_exponential():
                             "wake_span": span, "wake_final": final})
     assert terms["wake_lag_ns"] == pytest.approx(20.0, rel=1e-3)
     assert terms["wake_tau_ns"] == pytest.approx(2000.0, rel=1e-3)
+    assert terms["wake_tau_fitted"] == 1
+
+
+def test_wake_fit_marks_a_tau_it_could_not_find():
+    final = 13.4e-9
+    terms = model.fit_wake({"wake_current": final * 1.00003, "wake_mean": final,
+                            "wake_span": 35e-6, "wake_final": final})
+    assert terms["wake_lag_ns"] == 0.0
+    assert (terms["wake_tau_ns"], terms["wake_tau_fitted"]) == (model.WAKE_TAU_DEFAULT_NS, 0)
 
 
 def test_wake_fit_refuses_a_dead_current():
@@ -195,10 +202,7 @@ def test_read_table_refuses_a_missing_file(tmp_path):
 # The SystemVerilog model against its equations
 # ----------------------------------------------------------------------------
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
-
-
-@needs_icarus
+# These need Icarus; without it they fail, as the model bench would.
 @pytest.mark.parametrize("temp, gain, offset", [(-40.0, 15, 0), (25.0, 31, -512), (125.0, 0, 100)])
 def test_model_counts_its_own_ramp_time(tmp_path, temp, gain, offset):
     vvp = model.build(tmp_path)
@@ -208,7 +212,6 @@ def test_model_counts_its_own_ramp_time(tmp_path, temp, gain, offset):
     assert result.code == max(0, min(1023, offset + int(counts) + 2))
 
 
-@needs_icarus
 def test_model_stops_on_a_missing_term(tmp_path):
     vvp = model.build(tmp_path)
     terms = dict(KNOWN)
