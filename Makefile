@@ -2,21 +2,19 @@
 # Makefile    Build and check the Bertemp sensor
 # ----------------------------------------------------------------------------
 
-PDK_ROOT      ?= /opt/pdk
-PYTHON        ?= python3
-STDCELL       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-STDCELL_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
 
-RTL      := rtl/bertemp_seq.sv rtl/bertemp_seq_cosim.sv
-COSIM    := build/cosim/bertemp_seq.so build/cosim/bertemp_seq_wake1600.so
-GATES    := build/synth/bertemp_seq_gates.sp
-LAYOUT   := build/layout/ptat_core.gds
-CONFIGS  := $(wildcard signoff/*.toml)
+SEQUENCER := rtl/bertemp_pkg.sv rtl/bertemp_clock_gate.sv rtl/bertemp_seq.sv
+RTL       := $(SEQUENCER) rtl/bertemp_seq_cosim.sv
+COSIM     := build/cosim/bertemp_seq.so build/cosim/bertemp_seq_wake1600.so
+ROUTED    := build/flow/orfs/results/ihp-sg13g2/bertemp_seq/base/6_final.v
+LAYOUT    := build/layout/ptat_core.gds
+CONFIGS   := $(wildcard signoff/*.toml)
 
 .PHONY: all layout convert test pytest signoff clean flow model-sweep plots clock-check
 
-all: $(COSIM) $(GATES) $(LAYOUT)
+all: $(COSIM) $(ROUTED) $(LAYOUT)
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim
@@ -26,7 +24,7 @@ all: $(COSIM) $(GATES) $(LAYOUT)
 # where an earlier build left inputs.h, so each variant gets its own folder.
 build/cosim/bertemp_seq.so: $(RTL)
 	rm -rf build/cosim/normal && mkdir -p build/cosim/normal
-	printf '`include "bertemp_seq.sv"\n`include "bertemp_seq_cosim.sv"\n' > build/cosim/normal/bertemp_seq.v
+	printf '`include "bertemp_pkg.sv"\n`include "bertemp_clock_gate.sv"\n`include "bertemp_seq.sv"\n`include "bertemp_seq_cosim.sv"\n' > build/cosim/normal/bertemp_seq.v
 	cd build/cosim/normal && ngspice vlnggen -- -Wno-fatal -I../../../rtl \
 	    --top-module bertemp_seq_cosim bertemp_seq.v > vlnggen.log 2>&1
 	test -f build/cosim/normal/bertemp_seq.so || { tail -20 build/cosim/normal/vlnggen.log; exit 1; }
@@ -35,31 +33,22 @@ build/cosim/bertemp_seq.so: $(RTL)
 # The long wake gives the settled code that the first code is judged against.
 build/cosim/bertemp_seq_wake1600.so: $(RTL)
 	rm -rf build/cosim/wake1600 && mkdir -p build/cosim/wake1600
-	printf '`include "bertemp_seq.sv"\n`include "bertemp_seq_cosim.sv"\n' > build/cosim/wake1600/bertemp_seq_wake1600.v
+	printf '`include "bertemp_pkg.sv"\n`include "bertemp_clock_gate.sv"\n`include "bertemp_seq.sv"\n`include "bertemp_seq_cosim.sv"\n' > build/cosim/wake1600/bertemp_seq_wake1600.v
 	cd build/cosim/wake1600 && ngspice vlnggen -- -Wno-fatal -I../../../rtl -GWAKE_CYCLES=1600 \
 	    --top-module bertemp_seq_cosim bertemp_seq_wake1600.v > vlnggen.log 2>&1
 	test -f build/cosim/wake1600/bertemp_seq_wake1600.so || { tail -20 build/cosim/wake1600/vlnggen.log; exit 1; }
 	cp build/cosim/wake1600/bertemp_seq_wake1600.so $@
 
 # ----------------------------------------------------------------------------
-# Sequencer gate netlist on kit cells
+# Routed sequencer
 # ----------------------------------------------------------------------------
 
-build/synth/bertemp_seq.json: rtl/bertemp_seq.sv
-	mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log \
-	    -p "read_slang rtl/bertemp_seq.sv --top bertemp_seq" \
-	    -p "synth -top bertemp_seq -flatten" \
-	    -p "dfflibmap -liberty $(STDCELL_LIB)" \
-	    -p "abc -liberty $(STDCELL_LIB)" \
-	    -p "opt_clean" \
-	    -p "stat -liberty $(STDCELL_LIB)" \
-	    -p "write_verilog -noattr build/synth/bertemp_seq_gates.v" \
-	    -p "write_json $@"
+# The flow's routed netlist is the only gate view: the reset test, the power
+# bench and the flow's own timing all read it.
+flow: $(ROUTED)
 
-$(GATES): build/synth/bertemp_seq.json bertemp/netlist.py
-	$(PYTHON) -m bertemp.netlist $< $(STDCELL_SPICE) --top bertemp_seq \
-	    --ports "clk en start trip offset aen ramp_rst done code" --output $@
+$(ROUTED): $(SEQUENCER) flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) flow/run_flow.sh
+	bash flow/run_flow.sh build
 
 # ----------------------------------------------------------------------------
 # Drawn PTAT generator
@@ -106,13 +95,6 @@ doc/figures/ptat_core_layout.png: $(LAYOUT) layout/render.py
 clock-check: all
 	rm -rf build/clock_check
 	signoff sim benches/clock.toml clock --corner tt,ss_cold,ff_hot --out build/clock_check -j 3
-
-# ----------------------------------------------------------------------------
-# Sequencer layout
-# ----------------------------------------------------------------------------
-
-flow:
-	bash flow/run_flow.sh
 
 # ----------------------------------------------------------------------------
 # Model sweep at every corner, for the datasheet

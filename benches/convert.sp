@@ -14,7 +14,7 @@ Bertemp whole-chain conversion
 .control
 set num_threads=1
 save vdda vddd vdda#branch vddd#branch xdut.done_s xdut.code0_s xdut.code1_s xdut.code2_s xdut.code3_s xdut.code4_s
-+ xdut.code5_s xdut.code6_s xdut.code7_s xdut.code8_s xdut.code9_s temp_c xdut.ramp_rst xdut.trip
++ xdut.code5_s xdut.code6_s xdut.code7_s xdut.code8_s xdut.code9_s temp_c xdut.ramp_rst xdut.trip start
 
 * The run stops as the sequencer raises done, and the code is read at the
 * sequencer's outputs. aen falls one clock later, so the power-down is not
@@ -51,10 +51,22 @@ meas tran v_pins   find v(vddd) at=$&t_from
 let analog_uw = -i_analog * v_analog * 1e6
 let pins_uw = -i_pins * v_pins * 1e6
 
+* supply energy of the conversion, from the start pin to done
+meas tran t_start when v(start)=0.5 rise=1
+let t_done = time[last]
+meas tran q_analog integ vdda#branch from=$&t_start to=$&t_done
+meas tran q_pins   integ vddd#branch from=$&t_start to=$&t_done
+let conversion_us = (t_done - t_start) * 1e6
+let analog_nj = -q_analog * v_analog * 1e9
+let pins_nj = -q_pins * v_pins * 1e9
+
 echo "code = $&code"
 echo "gain_ratio = $&gain_ratio"
 echo "t_ramp_us = $&t_ramp_us"
 echo "analog_uw = $&analog_uw"
 echo "pins_uw = $&pins_uw"
+echo "conversion_us = $&conversion_us"
+echo "analog_nj = $&analog_nj"
+echo "pins_nj = $&pins_nj"
 .endc
 .end

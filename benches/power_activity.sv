@@ -24,27 +24,60 @@ module power_activity;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // The dump covers 64 clocks from 1 us after the ramp release, as the
-  // supply of the analog section is averaged in the convert testbench.
+  // Cell delays of the routed netlist
+  string sdf;
+
+  initial begin
+    if (!$value$plusargs("sdf=%s", sdf)) $fatal(1, "+sdf= is not given");
+    $sdf_annotate(sdf, dut);
+  end
+
+  // Window
+  // count: 64 clocks from 1 us after the ramp release, as the supply of the
+  // analog section is averaged in the convert testbench.
+  // conversion: from the rise of start to done, with the trip raised
+  // ramp_ns after the release, as in a whole-chain conversion.
+  string window;
+  real   ramp_ns;
+  real   from_ns;
+
+  initial begin
+    if (!$value$plusargs("window=%s", window)) window = "count";
+    if (window != "count" && window != "conversion")
+      $fatal(1, "window %s is not count or conversion", window);
+    if (window == "conversion" && !$value$plusargs("ramp_ns=%f", ramp_ns))
+      $fatal(1, "+ramp_ns= is not given");
+  end
+
   initial begin
     #500 en = 1'b1;
     #1000 start = 1'b1;
-    wait (ramp_rst === 1'b0);
-    repeat (SETTLE) @(posedge clk);
-    $dumpfile("activity.vcd");
-    $dumpvars(0, dut);
-    repeat (WINDOW) @(posedge clk);
-    if (done !== 1'b0 || aen !== 1'b1 || ramp_rst !== 1'b0) begin
-      $display("error: the sequencer left counting inside the window");
-      $fatal(1);
+    if (window == "conversion") begin
+      from_ns = $realtime;
+      $dumpfile("activity.vcd");
+      $dumpvars(0, dut);
+      wait (ramp_rst === 1'b0);
+      #(ramp_ns) trip = 1'b1;
+      wait (done === 1'b1);
+    end else begin
+      wait (ramp_rst === 1'b0);
+      repeat (SETTLE) @(posedge clk);
+      from_ns = $realtime;
+      $dumpfile("activity.vcd");
+      $dumpvars(0, dut);
+      repeat (WINDOW) @(posedge clk);
+      if (done !== 1'b0 || aen !== 1'b1 || ramp_rst !== 1'b0) begin
+        $display("error: the sequencer left counting inside the window");
+        $fatal(1);
+      end
     end
-    $display("window_ns = %0.1f", WINDOW * PERIOD);
+    $display("window_ns = %0.1f", $realtime - from_ns);
     $finish;
   end
 
   initial begin
-    #200000;
-    $display("error: no code within 200 us");
+    #500000;
+    $display("error: no code within 500 us");
     $fatal(1);
   end
 

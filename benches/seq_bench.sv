@@ -7,8 +7,8 @@
 module seq_bench;
 
   localparam real PERIOD_NS      = 125.0;
-  localparam int  WAKE_CYCLES    = 160;
-  localparam int  TIMEOUT_COUNTS = 2047;
+  localparam int  WAKE_CYCLES    = bertemp_pkg::WAKE_CYCLES;
+  localparam int  TIMEOUT_COUNTS = bertemp_pkg::TIMEOUT_COUNTS;
   localparam int  COUNT_LATENCY  = 2;
   localparam int  START_LATENCY  = 3;
   localparam int  NEVER          = -1;

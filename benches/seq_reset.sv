@@ -4,12 +4,12 @@
 
 `timescale 1ns / 1ps
 
-// Compiled with GATES defined, the bench drives the gate netlist, whose
+// Compiled with GATES defined, the bench drives the routed netlist, whose
 // flip-flops can only start unknown.
 module seq_reset;
 
   localparam real PERIOD_NS     = 125.0;
-  localparam int  WAKE_CYCLES   = 160;
+  localparam int  WAKE_CYCLES   = bertemp_pkg::WAKE_CYCLES;
   localparam int  COUNT_LATENCY = 2;
   localparam int  START_LATENCY = 3;
 
@@ -41,6 +41,16 @@ module seq_reset;
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
+
+`ifdef GATES
+  // Cell delays of the routed netlist
+  string sdf;
+
+  initial begin
+    if (!$value$plusargs("sdf=%s", sdf)) $fatal(1, "+sdf= is not given");
+    $sdf_annotate(sdf, dut);
+  end
+`endif
 
   // --------------------------------------------------------------------------
   // Checks
@@ -102,9 +112,11 @@ module seq_reset;
     repeat ($unsigned($random(seed)) % 4) dut.state = dut.state.next;
     dut.aen        = $random(seed);
     dut.ramp_rst   = $random(seed);
-    dut.done       = $random(seed);
-    dut.elapsed    = $random(seed);
     dut.acc        = $random(seed);
+    dut.control_gate.enable_latched   = $random(seed);
+    dut.count_gate.enable_latched     = $random(seed);
+    dut.count_mid_gate.enable_latched = $random(seed);
+    dut.count_top_gate.enable_latched = $random(seed);
   endtask
 `endif
 

@@ -15,10 +15,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from bertemp import gates, kit
+
 ROOT = Path(__file__).resolve().parent.parent
 CONVERT_DECK = ROOT / "benches" / "convert.sp"
-STDCELL_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELL_SPICE = kit.STDCELL_SPICE
+PACKAGE = gates.PACKAGE
 CLOCK_HZ = 8e6
 
 COSIM = {
@@ -31,6 +33,18 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 class ChainError(RuntimeError):
     """A simulation failed or printed no usable figure."""
+
+
+def package_constant(name, path=PACKAGE):
+    """An integer constant of the sequencer's package, read from its source."""
+    match = re.search(rf"localparam\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*;",
+                      Path(path).read_text())
+    if not match:
+        raise ChainError(f"{path} defines no {name}")
+    return int(match.group(1))
+
+
+WAKE_CYCLES = package_constant("WAKE_CYCLES")
 
 
 # The accumulator counts from the clock edge that releases the ramp to the

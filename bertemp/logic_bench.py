@@ -5,24 +5,21 @@
 
 Each simulation prints its failed checks as 'fail: case: what', then
 'checks = N' and 'failures = N'. The reset test runs the RTL from unknown and
-random start states and the gate netlist from unknown states, and adds up
-the failures of every run.
+random start states and the flow's routed netlist, with its cell delays, from
+unknown states, and adds up the failures of every run.
 """
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from bertemp import gates
+
 ROOT = Path(__file__).resolve().parent.parent
-STDCELL_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-SEQUENCER = ROOT / "rtl" / "bertemp_seq.sv"
+SEQUENCER = gates.SEQUENCER
 MODEL = ROOT / "rtl" / "bertemp_model.sv"
-GATES = ROOT / "build" / "synth" / "bertemp_seq_gates.v"
 BENCH_DIR = ROOT / "benches"
 
 RANDOM_STARTS = 50
@@ -82,18 +79,10 @@ def result(text):
 
 def run(command, folder, log_name, minutes):
     """Run a tool in folder, keep its output in a log and return it."""
-    if shutil.which(command[0]) is None:
-        raise LogicError(f"{command[0]} is not installed")
-    log = folder / log_name
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{command[0]} ran out of its {minutes} minutes, see {log}") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise LogicError(f"{command[0]} exited with {done.returncode}, see {log}")
-    return done.stdout
+        return gates.run(command, folder, log_name, minutes)
+    except gates.GateError as failure:
+        raise LogicError(str(failure)) from None
 
 
 def compile_bench(folder, name, sources, top, options=()):
@@ -116,32 +105,39 @@ def simulate(folder, image, name, plusargs=()):
 
 def seq_bench(folder):
     image = compile_bench(folder, "seq_bench",
-                          [SEQUENCER, MODEL, BENCH_DIR / "seq_bench.sv"], "seq_bench")
+                          [*SEQUENCER, MODEL, BENCH_DIR / "seq_bench.sv"], "seq_bench")
     return {"rtl": simulate(folder, image, "seq_bench")}
+
+
+def simulate_gates(folder, image, name, sdf, plusargs):
+    try:
+        output = gates.simulate(folder, image, name, sdf, plusargs, RUN_MINUTES)
+    except gates.GateError as failure:
+        raise LogicError(str(failure)) from None
+    return result(output)
 
 
 def seq_reset(folder):
     bench = BENCH_DIR / "seq_reset.sv"
-    if not GATES.is_file():
-        raise LogicError(f"{GATES} is missing; make build/synth/bertemp_seq.json builds it")
-    if GATES.stat().st_mtime < SEQUENCER.stat().st_mtime:
-        raise LogicError(f"{GATES} is older than {SEQUENCER}; "
-                         "make build/synth/bertemp_seq.json rebuilds it")
 
-    rtl = compile_bench(folder, "seq_reset_rtl", [SEQUENCER, MODEL, bench], "seq_reset")
-    # The kit's timing checks are left out, so the cells switch with no delay.
-    gates = compile_bench(folder, "seq_reset_gates",
-                          [STDCELL_VERILOG / "sg13g2_udp.v", STDCELL_VERILOG / "sg13g2_stdcell.v",
-                           GATES, MODEL, bench],
-                          "seq_reset", ["-gno-specify", "-DGATES"])
+    # The routed netlist runs with its typical cell delays, so its gated
+    # clocks arrive after the free clock as they do on silicon.
+    try:
+        sdf = gates.write_sdf(folder, "typ")
+        netlist = gates.compile_bench(folder, "seq_reset_gates", [gates.PACKAGE, MODEL, bench],
+                                      "seq_reset",
+                                      ["GATES"])
+    except gates.GateError as failure:
+        raise LogicError(str(failure)) from None
+    rtl = compile_bench(folder, "seq_reset_rtl", [*SEQUENCER, MODEL, bench], "seq_reset")
 
     return {
         "rtl x_low": simulate(folder, rtl, "rtl_x_low", ["+start=x_low"]),
         "rtl x_high": simulate(folder, rtl, "rtl_x_high", ["+start=x_high"]),
         "rtl random": simulate(folder, rtl, "rtl_random",
                                ["+start=random", f"+trials={RANDOM_STARTS}", f"+seed={SEED}"]),
-        "gates x_low": simulate(folder, gates, "gates_x_low", ["+start=x_low"]),
-        "gates x_high": simulate(folder, gates, "gates_x_high", ["+start=x_high"]),
+        "gates x_low": simulate_gates(folder, netlist, "gates_x_low", sdf, ["+start=x_low"]),
+        "gates x_high": simulate_gates(folder, netlist, "gates_x_high", sdf, ["+start=x_high"]),
     }
 
 

@@ -10,7 +10,8 @@ The model (rtl/bertemp_model.sv) computes the ramp time as
 with Vptat(T), the V-to-I gain gm(T), the translinear product P(T) and the
 threshold unit(T) each a quadratic in T plus a leakage term that grows
 exponentially towards 125 C, Ia = Vptat * gm, Ib = P / Ia and
-Vth = (85 + g) * unit + zero. kick is the swing that the ramp makes past
+Vth = (TAP_BASE + g) * unit + zero, where TAP_BASE is the tap of gain
+code 0 (bertemp/trim.py). kick is the swing that the ramp makes past
 the static threshold: the comparator's input pair couples the ramp into the
 tap and kicks it at the crossing, and the ramp slows there. Each term below is fitted from the decks
 benches/model_front.sp and benches/model_ramp.sp at one corner.
@@ -19,26 +20,26 @@ benches/model_front.sp and benches/model_ramp.sp at one corner.
 import math
 import re
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from bertemp import chain
+from bertemp import chain, gates
+from bertemp.trim import GAIN_MAX, GAIN_MIN, TAP_BASE
 
 ROOT = chain.ROOT
-MODEL_SOURCES = [ROOT / "rtl" / "bertemp_seq.sv", ROOT / "rtl" / "bertemp_model.sv",
-                 ROOT / "benches" / "model_convert.sv"]
+MODEL_SOURCES = gates.SEQUENCER + [ROOT / "rtl" / "bertemp_model.sv",
+                                   ROOT / "benches" / "model_convert.sv"]
 FRONT_DECK = ROOT / "benches" / "model_front.sp"
 RAMP_DECK = ROOT / "benches" / "model_ramp.sp"
 
 T_FIT = 25.0
-TAPS = range(85, 117)
+TAPS = range(TAP_BASE + GAIN_MIN, TAP_BASE + GAIN_MAX + 1)
 SUPPLY_LOW, SUPPLY_HIGH = 1.08, 1.32
 RAMP_TEMPS = (-40.0, 25.0, 125.0)
 V_HOLD = 0.125
 I_ADD = 15e-9
-WAKE_NS = 20000.0
+WAKE_NS = 1e9 * chain.WAKE_CYCLES / chain.CLOCK_HZ
 WAKE_TAU_DEFAULT_NS = 1000.0
 RAMP_SPAN = 0.4
 
@@ -215,7 +216,7 @@ def fit_front(dc, low, high, vdd):
 
 
 def tap_name(tap):
-    return "vthtop" if tap == 116 else f"xstring.tap{tap}"
+    return "vthtop" if tap == TAPS[-1] else f"xstring.tap{tap}"
 
 
 def fit_ramp(values, added=I_ADD):
@@ -298,7 +299,7 @@ def ramp_ns(terms, temp, vdd, gain, awake_ns=WAKE_NS):
     ib = terms["rcp_p25"] * drift(terms, "rcp", dt) / ia \
         * (1 + (terms["sup_ib25"] + terms["sup_ib_tc"] * dt) * (vdd - terms["sup_vdd"]))
     unit = terms["th_unit25"] * drift(terms, "th_unit", dt)
-    vth = ((85 + gain) * unit + terms["th_zero"]) \
+    vth = ((TAP_BASE + gain) * unit + terms["th_zero"]) \
         * (1 + (terms["sup_vth25"] + terms["sup_vth_tc"] * dt) * (vdd - terms["sup_vdd"]))
     cap = terms["ramp_cap25"] * (1 + terms["ramp_cap_tc"] * dt)
     kick = terms["cmp_kick25"] + terms["cmp_kick_tc1"] * dt + terms["cmp_kick_tc2"] * dt * dt
@@ -372,7 +373,8 @@ MODEL_LINE = re.compile(r"^(code|ramp_counts) = (\S+)$")
 def convert(vvp, terms, temp, vdd, gain, offset):
     """One conversion of the model: its code and ramp time in clock counts."""
     arguments = [f"+{name}={terms[name]!r}" for name in TERMS]
-    arguments += [f"+temp_c={temp!r}", f"+vdd={vdd!r}", f"+gain={int(gain)}", f"+offset={int(offset)}"]
+    arguments += [f"+tap_base={TAP_BASE}", f"+temp_c={temp!r}", f"+vdd={vdd!r}",
+                  f"+gain={int(gain)}", f"+offset={int(offset)}"]
     result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, capture_output=True, text=True,
                             timeout=60)
     found = {}

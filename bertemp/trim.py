@@ -15,6 +15,10 @@ from statistics import fmean
 SLOPE = 2.0
 CODE_AT_ZERO = 256
 
+# Tap law of the threshold string: Vth = (TAP_BASE + g) * unit + zero
+TAP_BASE = 85
+GAIN_CENTRE = 15
+
 READ_GAIN = 31
 READ_OFFSET = -512
 GAIN_MIN, GAIN_MAX = 0, 31
@@ -27,8 +31,8 @@ class TrimError(ValueError):
 
 
 def gain_factor(gain):
-    """Ramp gain of a gain code, relative to the centre code 15."""
-    return (85 + gain) / 100
+    """Ramp gain of a gain code, relative to the centre code."""
+    return (TAP_BASE + gain) / (TAP_BASE + GAIN_CENTRE)
 
 
 @dataclass(frozen=True)
@@ -80,7 +84,7 @@ def pick_gain(readings, read_gain=READ_GAIN):
     """
     low, high = readings_in_order(readings)
     slope = (high.code - low.code) / (high.temp_c - low.temp_c)
-    wanted = 100 * SLOPE * gain_factor(read_gain) / slope - 85
+    wanted = (TAP_BASE + GAIN_CENTRE) * SLOPE * gain_factor(read_gain) / slope - TAP_BASE
     gain = round(wanted)
     if not GAIN_MIN <= gain <= GAIN_MAX:
         raise TrimError(f"gain code {gain} is outside {GAIN_MIN} to {GAIN_MAX} "

@@ -71,7 +71,9 @@ The macro has the pins listed below.
      - Gain trim, the tap of R2, 0 to 31.
    * - offset[9:0]
      - input, static
-     - Signed offset word, -512 to 511, preloaded into the counter.
+     - Signed offset word, -512 to 511, preloaded into the counter at the
+       end of the wake-up. It must not change during a conversion, because
+       the time-out is counted from it.
    * - code[9:0]
      - output
      - Temperature code, valid while done is high, and 0 while done is low.
@@ -184,9 +186,9 @@ clean-clone runs of commits df4d6ad and 01044c1 printed the same figures.
      - A
    * - power
      - ≤ 30 µW
-     - 24.8
+     - 11.78
      - tt, 25 °C, 1.2 V
-     - extracted core and Liberty
+     - extracted core, routed sequencer
      - A
    * - powerdown_current
      - ≤ 200 nA
@@ -232,19 +234,19 @@ clean-clone runs of commits df4d6ad and 01044c1 printed the same figures.
      - A
    * - logic_reset
      - 0 failures
-     - 0 of 32,156 checks
+     - 0 of 35,666 checks
      - once
-     - RTL and gate netlist
+     - RTL, routed sequencer
      - A
    * - flow_setup_slack
      - ≥ 0 ns
-     - 98.129
+     - 97.858
      - slow and fast Liberty, 5 % derate
      - routed sequencer
      - A
    * - flow_hold_slack
      - ≥ 0 ns
-     - 0.110
+     - 0.105
      - slow and fast Liberty, 5 % derate
      - routed sequencer
      - A
@@ -294,13 +296,52 @@ and at most 277 µs. done stays high until the next start edge.
 6 Power
 =======
 
-During a conversion at tt, 25 °C and 1.2 V the macro draws 24.8 µW: 5.8 µW
-in the analog section from a whole-chain transient over 64 counting clocks,
-and 19.0 µW in the sequencer from OpenSTA report_power with the switching
-activity of its gate netlist in Icarus over the same clocks. One conversion
-at 25 °C, about 770 clock periods, takes about 2.4 nJ. With en low the analog section draws 61.9 nA at
-ff, 125 °C and 1.32 V. These are the power and powerdown_current rows of
-run A.
+During a conversion at tt, 25 °C and 1.2 V the macro draws 11.78 µW, split
+as in the table below. The analog section's share is the supply of a
+whole-chain transient averaged over 64 counting clocks. The sequencer's share
+is OpenSTA's report_power on the routed netlist with its extracted parasitics
+and clock nets, with the switching activity of a timed gate-level run of that
+netlist over the same clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part
+     - While counting (µW)
+     - One conversion (nJ)
+   * - analog section
+     - 5.84
+     - 0.564
+   * - kit cells on the sequencer's pins
+     - 0.003
+     - 0.001
+   * - sequencer flip-flops and clock gates
+     - 3.86
+     -
+   * - sequencer clock nets
+     - 0.97
+     -
+   * - sequencer logic
+     - 1.11
+     -
+   * - sequencer, total
+     - 5.93
+     - 0.572
+   * - macro
+     - 11.78
+     - 1.137
+
+One conversion at 25 °C takes 96.2 µs from the rise of start to done (the
+wake-up of 160 clock periods and a ramp of 75.5 µs) and 1.14 nJ. The
+conversion energy of the analog section is the supply charge of the same
+transient over that interval, and that of the sequencer is its power from a
+timed gate-level run of the whole interval, with the trip at the transistor
+run's ramp time, times the interval. The sequencer's clock gates keep every
+flip-flop but five still while counting (``doc/notes/sequencer.md``). With en
+low the analog section draws 61.9 nA at ff, 125 °C and 1.32 V. These are the
+power and powerdown_current rows of run A, and the energy figures are printed
+by the power bench in the same run.
 
 7 Layout
 ========
@@ -315,10 +356,11 @@ is used by every whole-chain row.
    :width: 100%
 
 The sequencer goes through the kit's stock OpenROAD flow by
-``flow/run_flow.sh``: 282 cells, 36 of them flip-flops, on a 135 × 135 µm die, routed with
-no violation, with a worst setup slack of 98.129 ns and a
-worst hold slack of 0.110 ns at the slow and fast Liberty corners with a
-5 % derate (run A). The other analog blocks are not drawn.
+``flow/run_flow.sh``: 283 cells, 24 of them flip-flops and 4 clock gates, on a
+135 × 135 µm die, with no clock buffer, routed with no violation, with a
+worst setup slack of 97.858 ns and a worst hold slack of 0.105 ns at the slow
+and fast Liberty corners with a 5 % derate (run A). The other analog blocks
+are not drawn.
 
 8 Accuracy
 ==========

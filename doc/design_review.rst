@@ -104,8 +104,9 @@ is not met yet stands in ``signoff/pending`` with its best figure.
      - An 11-bit accumulator wraps at the offset extremes (offset +511 and
        N = 600 reads −937).
      - Minor
-     - 11-bit elapsed counter for the time-out and a 13-bit saturating
-       accumulator, clamped to 0 and 1023 at the output.
+     - A 13-bit counter preloaded with the offset, a time-out at
+       offset + 2047 and a clamp to 0 and 1023 at the output. (The first
+       RTL had an 11-bit elapsed counter beside a 13-bit accumulator.)
      - ``logic_bench`` at offsets −512 and +511 with N from 0 to 2,047
    * - R13
      - Unused state codes, an asynchronous reset release and no recovery from
@@ -212,8 +213,9 @@ who had no part in it, and its cases are T5 to T7.
        30 µs of it take 29 minutes of CPU.
      - Serious
      - The analog section and the pin cells are simulated in a whole-chain
-       conversion. The sequencer's gates are timed by OpenSTA from their
-       switching activity in Icarus over the same 64 clocks.
+       conversion. The sequencer's power comes from OpenSTA with its
+       switching activity in Icarus over the same 64 clocks (on the routed
+       netlist since case U1).
      - ``power``
    * - T5
      - In sleep the reciprocal block parks ib_rcp1 and ib_rcp2 at vss, so
@@ -250,3 +252,53 @@ who had no part in it, and its cases are T5 to T7.
        20 µm, because at 30 µm the larger current made vptat move 0.8 %
        over the supply at 125 °C.
      - ``ptat_startup_drawn``, ``ptat_startup``, ``error``
+
+A reading of the power row and of the project's own checks found the cases
+below. Each is closed by the run named beside it.
+
+.. list-table:: Power and checks
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The power row was met on the unplaced Yosys netlist of the sequencer
+       (19.0 µW), with no clock tree and no wire load. The routed netlist
+       with its parasitics and clock tree drew 25.1 µW, which put the macro
+       at about 30.9 µW, over the row.
+     - Serious
+     - The power bench times the flow's routed netlist with its SPEF and
+       clock tree, with the activity of a timed gate-level run of that
+       netlist. The sequencer was redesigned for power (one counter, four
+       clock gates, no clock tree) and draws 5.93 µW routed, the macro
+       11.78 µW.
+     - ``power``, in the run named in README section 2
+   * - U2
+     - Two synthesis paths. The Makefile's own Yosys netlist fed the reset
+       test and the power bench, while the flow synthesised the RTL again, so
+       the gate view that was tested was not the one that was routed.
+     - Minor
+     - The flow's routed netlist is the only gate view, built once by
+       ``make flow``. The Makefile's synthesis and its SPICE writer are gone.
+     - ``logic_reset``, ``power``, ``flow_*``, in the same run
+   * - U3
+     - 19 hold-delay cells on the offset, start, trip and en inputs, which
+       the constraints timed against the clock with a zero minimum input
+       delay, so the clock tree's insertion delay showed as hold violations.
+     - Minor
+     - The offset is static and the other three are synchronised, so they
+       are false paths. Three hold cells remain, between synchroniser stages
+       (``doc/notes/sequencer.md``, section 4).
+     - ``flow_hold_slack``, ``flow_violations``, in the same run
+   * - U4
+     - ``.ci/run`` printed "ci: 2 passed, 0 failed" whatever had run.
+     - Minor
+     - ``.ci/run`` keeps the log of ``make test`` and prints one line for
+       each step with the result that it read (the pytest summary and each
+       configuration's verdict), then the count of steps passed and failed.
+       A configuration that was not reached counts as failed.
+     - The output of ``.ci/run`` in the same run

@@ -10,9 +10,16 @@ FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
 export DESIGN_NAME        = bertemp_seq
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(FLOW_DIR)/../rtl/bertemp_seq.sv
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/bertemp_pkg.sv \
+                            $(FLOW_DIR)/../rtl/bertemp_clock_gate.sv \
+                            $(FLOW_DIR)/../rtl/bertemp_seq.sv
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# Flattened instance names are joined with '_' instead of '.', because
+# Icarus reads a dot in an SDF instance name as a level of hierarchy and
+# cannot annotate the clock gates.
+export SYNTH_HIER_SEPARATOR = _
 
 # ----------------------------------------------------------------------------
 # Floorplan and placement
@@ -37,9 +44,13 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
-# The Liberty fanout limit of 8 binds the clock tree as well.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Clock nets
+# No clock net has more than eight sinks, the Liberty fanout limit, so the
+# clock tree's buffers are removed after CTS. Delay buffers that would even
+# out the clock gates' insertion delay and dummy loads are not inserted.
+export CTS_ARGS     = -sink_clustering_enable -no_insertion_delay -dont_use_dummy_load \
+                      -root_buf sg13g2_buf_1 -buf_list sg13g2_buf_1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # ----------------------------------------------------------------------------
 # Fill

@@ -27,9 +27,10 @@ set_timing_derate -late  1.05 -cell_delay -net_delay
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# en, start and trip are asynchronous and pass two-flop synchronisers, so
-# their delays only keep the ports constrained.
-set_input_delay  -clock clk -max $io_delay [all_inputs -no_clocks]
-set_input_delay  -clock clk -min 0         [all_inputs -no_clocks]
+# en, start and trip are asynchronous and each enters a two-flop
+# synchroniser, and offset is a static pin, so no path from them is timed.
+# Timed against the clock with a zero minimum delay, they drew hold buffers
+# that only made up for the clock tree's insertion delay.
+set_false_path -from [get_ports {en start trip offset[*]}]
 set_output_delay -clock clk -max $io_delay [all_outputs]
 set_output_delay -clock clk -min 0         [all_outputs]

@@ -1,21 +1,31 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# run_flow.sh    Stock OpenROAD flow of the sequencer, timed per corner
+# run_flow.sh    Sequencer through the stock flow, timed per corner
 # ----------------------------------------------------------------------------
 set -euo pipefail
 
+usage="usage: run_flow.sh build|time"
+[ $# -eq 1 ] || { echo "$usage" >&2; exit 2; }
+mode=$1
+
 root=$(pwd)
-run=${SIGNOFF_DIR:-build/flow/run}
-mkdir -p "$run"
-run=$(cd "$run" && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-stdcell=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+config=${FLOW_CONFIG:-$root/flow/config.mk}
+work=${FLOW_WORK:-$root/build/flow/orfs}
+results=$work/results/ihp-sg13g2/bertemp_seq/base
+reports=$work/reports/ihp-sg13g2/bertemp_seq/base
 cores=3
+
+case $mode in
+  build) run=$work ;;
+  time)  run=${SIGNOFF_DIR:-$root/build/flow/time} ;;
+  *)     echo "$usage" >&2; exit 2 ;;
+esac
 log=$run/flow.log
 
 fail() {
   echo "error: $*" >&2
-  echo "failed: $*" >> "$log"
+  [ -d "$run" ] && echo "failed: $*" >> "$log"
   exit 1
 }
 
@@ -31,51 +41,57 @@ step() {
   printf '%-10s %4d s\n' "$name" $((SECONDS - start)) >> "$log"
 }
 
-# ----------------------------------------------------------------------------
-# Tools and inputs
-# ----------------------------------------------------------------------------
-
-: > "$log"
 for tool in make yosys openroad klayout python3; do
   command -v "$tool" > /dev/null || fail "$tool is not installed"
 done
-for needed in "$flow_home/Makefile" "$root/flow/config.mk" "$root/flow/constraint.sdc" \
-              "$stdcell/sg13g2_stdcell_slow_1p08V_125C.lib" "$stdcell/sg13g2_stdcell_fast_1p32V_m40C.lib"; do
-  [ -f "$needed" ] || fail "$needed is missing"
-done
 
 # ----------------------------------------------------------------------------
-# Stock flow up to the final stage
+# Build: stock flow up to the final stage
 # ----------------------------------------------------------------------------
 
-# The flow is run from the run folder, because its extraction writes a
+# The flow is run from its work folder, because its extraction writes a
 # scratch file into the working directory. Its own LVS fails on this kit and
 # is left out.
-work=$run/orfs
-rm -rf "$work"
-mkdir -p "$work"
-for stage in synth floorplan place cts route finish; do
-  step "$stage" make -C "$work" -f "$flow_home/Makefile" \
-    FLOW_HOME="$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$work" NUM_CORES=$cores "$stage"
-done
-
-results=$work/results/ihp-sg13g2/bertemp_seq/base
-reports=$work/reports/ihp-sg13g2/bertemp_seq/base
-for needed in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc.rpt"; do
-  [ -f "$needed" ] || fail "$needed is missing"
-done
+if [ "$mode" = build ]; then
+  for needed in "$flow_home/Makefile" "$config" "$root/flow/constraint.sdc"; do
+    [ -f "$needed" ] || fail "$needed is missing"
+  done
+  rm -rf "$work"
+  mkdir -p "$work"
+  : > "$log"
+  for stage in synth floorplan place cts route finish; do
+    step "$stage" make -C "$work" -f "$flow_home/Makefile" \
+      FLOW_HOME="$flow_home" DESIGN_CONFIG="$config" \
+      WORK_HOME="$work" NUM_CORES=$cores "$stage"
+  done
+  for needed in 6_final.odb 6_final.spef 6_final.v; do
+    [ -f "$results/$needed" ] || fail "$results/$needed is missing"
+  done
+  exit 0
+fi
 
 # ----------------------------------------------------------------------------
-# Timing at each Liberty corner
+# Time: the routed database at each Liberty corner
 # ----------------------------------------------------------------------------
+
+mkdir -p "$run"
+: > "$log"
+liberty_slow=$(cd "$root" && python3 -c "from bertemp import kit; print(kit.LIBERTY['slow'])")
+liberty_fast=$(cd "$root" && python3 -c "from bertemp import kit; print(kit.LIBERTY['fast'])")
+for needed in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc.rpt" \
+              "$liberty_slow" "$liberty_fast"; do
+  [ -f "$needed" ] || fail "$needed is missing; make flow builds it"
+done
+for source in "$root"/rtl/bertemp_pkg.sv "$root"/rtl/bertemp_seq.sv "$root"/rtl/bertemp_clock_gate.sv "$config" "$root"/flow/*.tcl "$root/flow/constraint.sdc"; do
+  [ "$results/6_final.odb" -nt "$source" ] || fail "$results/6_final.odb is older than $source; make flow rebuilds it"
+done
 
 # One corner is loaded at a time. The parasitics are those that the flow
 # extracted from the routed layout with the platform's RCX rules.
 for corner in slow fast; do
   case $corner in
-    slow) liberty=$stdcell/sg13g2_stdcell_slow_1p08V_125C.lib ;;
-    fast) liberty=$stdcell/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    slow) liberty=$liberty_slow ;;
+    fast) liberty=$liberty_fast ;;
   esac
   rm -f "$run/sta_$corner.txt"
   step "sta_$corner" env LIBERTY="$liberty" ODB="$results/6_final.odb" \
@@ -83,10 +99,6 @@ for corner in slow fast; do
     CORNER=$corner FIGURES="$run/sta_$corner.txt" \
     openroad -no_init -exit -threads $cores "$root/flow/sta.tcl"
 done
-
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
 
 # violations adds the router's DRC markers after detailed routing to the
 # antenna violations and the max slew, capacitance and fanout violators,

@@ -48,7 +48,9 @@ endmodule
 // ----------------------------------------------------------------------------
 
 // The terms are fitted from block simulations at one corner and arrive as
-// plusargs (+ptat_v25=0.237 and so on); a missing term stops the run.
+// plusargs (+ptat_v25=0.237 and so on); a missing term stops the run. The
+// tap of gain code 0 arrives the same way (+tap_base), from the TAP_BASE of
+// bertemp/trim.py, so that the fit and the model share one tap law.
 module bertemp_analog_model (
   input  logic       aen,
   input  logic       ramp_rst,
@@ -68,7 +70,8 @@ module bertemp_analog_model (
   real vi_gain25, vi_tc1, vi_tc2, vi_leak, vi_leak_k;
   // translinear product, Ib = P / Ia, relative to 25 C
   real rcp_p25, rcp_tc1, rcp_tc2, rcp_leak, rcp_leak_k;
-  // threshold, Vth = (85 + g) * unit + zero, unit relative to 25 C
+  // threshold, Vth = (tap_base + g) * unit + zero, unit relative to 25 C
+  int  tap_base;
   real th_unit25, th_unit_tc1, th_unit_tc2, th_unit_leak, th_unit_leak_k, th_zero;
   // supply, relative change per volt from the fit supply
   real sup_vdd, sup_ib25, sup_ib_tc, sup_vth25, sup_vth_tc;
@@ -84,6 +87,8 @@ module bertemp_analog_model (
   endtask
 
   initial begin
+    if (!$value$plusargs("tap_base=%d", tap_base))
+      $fatal(1, "threshold tap base is not given");
     term("ptat_v25", ptat_v25);       term("ptat_slope", ptat_slope);   term("ptat_curv", ptat_curv);
     term("ptat_leak", ptat_leak);     term("ptat_leak_k", ptat_leak_k);
     term("vi_gain25", vi_gain25);     term("vi_tc1", vi_tc1);           term("vi_tc2", vi_tc2);
@@ -127,7 +132,7 @@ module bertemp_analog_model (
     real unit;
     unit = th_unit25 * (1.0 + th_unit_tc1 * dt + th_unit_tc2 * dt * dt
                         + leakage(th_unit_leak, th_unit_leak_k, dt));
-    return ((85 + code) * unit + th_zero) * (1.0 + (sup_vth25 + sup_vth_tc * dt) * (supply - sup_vdd));
+    return ((tap_base + code) * unit + th_zero) * (1.0 + (sup_vth25 + sup_vth_tc * dt) * (supply - sup_vdd));
   endfunction
 
   // Ramp time from release to trip, ns
@@ -165,7 +170,7 @@ endmodule
 // ----------------------------------------------------------------------------
 
 module bertemp_model #(
-  parameter int unsigned WAKE_CYCLES = 160
+  parameter int unsigned WAKE_CYCLES = bertemp_pkg::WAKE_CYCLES
 ) (
   input  logic       clk,
   input  logic       en,

@@ -5,7 +5,7 @@
 // d_cosim maps its ports by position, and Verilator reorders scalar ports, so
 // the sequencer is wrapped in one packed input and one packed output.
 module bertemp_seq_cosim #(
-  parameter int unsigned WAKE_CYCLES = 160
+  parameter int unsigned WAKE_CYCLES = bertemp_pkg::WAKE_CYCLES
 ) (
   input  logic [13:0] pins_in,
   output logic [12:0] pins_out

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from bertemp import logic_bench
+from bertemp import gates, logic_bench
 from bertemp.logic_bench import LogicError
 
 CLEAN = """\
@@ -92,14 +92,16 @@ def test_missing_source_fails(tmp_path):
         logic_bench.compile_bench(tmp_path, "bench", [tmp_path / "absent.sv"], "bench")
 
 
-def test_stale_gate_netlist_fails(tmp_path, monkeypatch):
-    gates, rtl = tmp_path / "gates.v", tmp_path / "seq.sv"
-    gates.write_text("module bertemp_seq; endmodule\n")
-    rtl.write_text("module bertemp_seq; endmodule\n")
-    os.utime(gates, (1000, 1000))
+def test_stale_routed_netlist_fails(tmp_path, monkeypatch):
+    netlist, spef, rtl = tmp_path / "6_final.v", tmp_path / "6_final.spef", tmp_path / "seq.sv"
+    for path in (netlist, spef, rtl):
+        path.write_text("module bertemp_seq; endmodule\n")
+    os.utime(netlist, (1000, 1000))
+    os.utime(spef, (1000, 1000))
     os.utime(rtl, (2000, 2000))
-    monkeypatch.setattr(logic_bench, "GATES", gates)
-    monkeypatch.setattr(logic_bench, "SEQUENCER", rtl)
+    monkeypatch.setattr(gates, "NETLIST", netlist)
+    monkeypatch.setattr(gates, "SPEF", spef)
+    monkeypatch.setattr(gates, "FLOW_INPUTS", [rtl])
     with pytest.raises(LogicError, match="older than"):
         logic_bench.seq_reset(tmp_path)
 

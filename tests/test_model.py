@@ -5,7 +5,7 @@
 import numpy
 import pytest
 
-from bertemp import model
+from bertemp import model, trim
 
 TEMPS = numpy.arange(-40.0, 126.0, 5.0)
 SUPPLY_TEMPS = numpy.array([-40.0, 15.0, 70.0, 125.0])
@@ -160,6 +160,12 @@ def test_wake_fit_refuses_a_dead_current():
         model.fit_wake({"wake_current": 0.0, "wake_mean": 0.0, "wake_span": 2e-5, "wake_final": 0.0})
 
 
+def test_taps_follow_the_tap_law():
+    assert list(model.TAPS) == [trim.TAP_BASE + gain for gain in range(trim.GAIN_MIN, trim.GAIN_MAX + 1)]
+    assert model.tap_name(model.TAPS[-1]) == "vthtop"
+    assert model.tap_name(model.TAPS[0]) == f"xstring.tap{trim.TAP_BASE}"
+
+
 # ----------------------------------------------------------------------------
 # Block result files
 # ----------------------------------------------------------------------------
@@ -210,6 +216,15 @@ def test_model_counts_its_own_ramp_time(tmp_path, temp, gain, offset):
     counts = model.ramp_ns(KNOWN, temp, 1.2, gain) / 125.0
     assert result.ramp_counts == pytest.approx(counts, rel=1e-6)
     assert result.code == max(0, min(1023, offset + int(counts) + 2))
+
+
+# A tap base one higher must read as one gain code more.
+def test_model_takes_the_tap_base_of_the_fit(tmp_path, monkeypatch):
+    vvp = model.build(tmp_path)
+    counts = model.ramp_ns(KNOWN, 25.0, 1.2, 16) / 125.0
+    monkeypatch.setattr(model, "TAP_BASE", trim.TAP_BASE + 1)
+    result = model.convert(vvp, KNOWN, 25.0, 1.2, 15, 0)
+    assert result.ramp_counts == pytest.approx(counts, rel=1e-6)
 
 
 def test_model_stops_on_a_missing_term(tmp_path):

@@ -12,16 +12,31 @@ Annotated 679 pin activities.
 Group                  Internal  Switching    Leakage      Total
                           Power      Power      Power      Power (Watts)
 ----------------------------------------------------------------
-Sequential             1.78e-05   3.03e-07   1.87e-08   1.81e-05  95.4%
-Combinational          4.31e-07   4.18e-07   1.62e-08   8.65e-07   4.6%
+Sequential             3.81e-06   3.17e-08   1.80e-08   3.86e-06  65.1%
+Combinational          5.82e-07   5.09e-07   2.45e-08   1.11e-06  18.7%
+Clock                  2.72e-07   6.95e-07   2.76e-09   9.70e-07  16.3%
+Macro                  0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
+Pad                    0.00e+00   0.00e+00   0.00e+00   0.00e+00   0.0%
 ----------------------------------------------------------------
-Total                  1.82e-05   7.20e-07   3.49e-08   1.90e-05 100.0%
-                          96.0%       3.8%       0.2%
+Total                  4.66e-06   1.24e-06   4.52e-08   5.94e-06 100.0%
+                          78.5%      20.8%       0.8%
 """
 
 
 def test_total_is_the_last_power_column():
-    assert power_bench.total_power_w(REPORT) == pytest.approx(1.90e-05)
+    assert power_bench.total_power_w(REPORT) == pytest.approx(5.94e-06)
+
+
+def test_groups_are_read_with_the_clock_tree():
+    groups = power_bench.power_groups_w(REPORT)
+    assert groups["Clock"] == pytest.approx(9.70e-07)
+    assert groups["Sequential"] == pytest.approx(3.86e-06)
+
+
+def test_report_without_the_clock_group_fails():
+    lines = [line for line in REPORT.splitlines() if not line.startswith("Clock")]
+    with pytest.raises(ChainError, match="no Clock"):
+        power_bench.power_groups_w("\n".join(lines))
 
 
 def test_group_rows_are_not_taken_for_the_total():
@@ -32,7 +47,7 @@ def test_group_rows_are_not_taken_for_the_total():
 
 def test_garbled_total_fails():
     with pytest.raises(ChainError, match="not a number"):
-        power_bench.total_power_w(REPORT.replace("1.90e-05", "1.90e-O5"))
+        power_bench.total_power_w(REPORT.replace("5.94e-06", "5.94e-O6"))
 
 
 def test_corner_without_liberty_fails(tmp_path):

@@ -33,7 +33,7 @@ def test_formula_reads_at_top_gain_code():
     readings = readings_of(part(2.0))
     low, high = sorted(readings, key=lambda r: r.temp_c)
     slope = (high.code - low.code) / 80
-    assert round(200 / slope - 85) == 1
+    assert round(200 / slope - trim.TAP_BASE) == 1
     assert trim.pick_gain(readings)[0] == 15
 
 

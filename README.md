@@ -42,7 +42,7 @@ models.
 | wakeup_settle | ≤ 20 µs | 7.5 to 15.5 | every corner, -40 and 125 °C | extracted core | met |
 | wakeup_first_code | ≤ 1 LSB | 0.000 to 0.018 | every corner, -40 and 125 °C | extracted core | met |
 | supply_sensitivity | ≤ 1 LSB | 0.70 to 0.83 | every corner, 25 °C | extracted core | met |
-| power | ≤ 30 µW | 24.8 (analog 5.8, sequencer 19.0 from OpenSTA) | tt | extracted core and Liberty | met |
+| power | ≤ 30 µW | 11.78 (analog 5.84, routed sequencer 5.93) | tt | extracted core, routed sequencer with parasitics and Liberty | met |
 | powerdown_current | ≤ 200 nA | 61.9 | ff_hot | extracted core | met |
 | opamp_phase_margin | ≥ 55° | 70.0 to 84.2 | every corner | schematic | met |
 | ptat_startup | ≤ 5 µs | 3.89 to 4.67 | every corner | extracted core | met |
@@ -50,9 +50,9 @@ models.
 | model_agreement | ≤ 2 LSB | 0 to 1 | every corner, -40, 25 and 125 °C | model against extracted core | met |
 | error_model_mismatch (stretch) | ≤ 2.5 °C | 1.5 to 3.0 (2 of 20 samples beyond 2.5) | tt, 20 samples, 5 °C steps | model | missed |
 | logic_bench | 0 failures | 0 of 24,749 checks | once | RTL in Icarus | met |
-| logic_reset | 0 failures | 0 of 32,156 checks | once | RTL and gate netlist in Icarus | met |
-| flow_setup_slack | ≥ 0 ns | 98.129 | slow and fast Liberty, 5 % derate | routed sequencer | met |
-| flow_hold_slack | ≥ 0 ns | 0.110 | slow and fast Liberty, 5 % derate | routed sequencer | met |
+| logic_reset | 0 failures | 0 of 35,666 checks | once | RTL, and routed netlist with cell delays, in Icarus | met |
+| flow_setup_slack | ≥ 0 ns | 97.858 | slow and fast Liberty, 5 % derate | routed sequencer | met |
+| flow_hold_slack | ≥ 0 ns | 0.105 | slow and fast Liberty, 5 % derate | routed sequencer | met |
 | flow_violations | 0 | 0 | after detailed routing | routed sequencer | met |
 
 The figures come from `signoff run signoff/bertemp.toml` and
@@ -79,7 +79,7 @@ Two commands do all the set-up on a fresh machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the sequencer for d_cosim and runs one whole-chain conversion at the typical corner, printing the code and the gain ratio |
+| `make convert` | builds the sequencer for d_cosim, routes it and draws the PTAT core, then runs one whole-chain conversion at the typical corner, printing the code and the gain ratio |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
 Further targets run work that is too long for CI and record its results.
@@ -90,10 +90,13 @@ Further targets run work that is too long for CI and record its results.
 | `make model-sweep` | the model's trimmed 5 °C sweep at tt, ss_cold and ff_hot, written to `doc/model_sweep.csv` |
 | `make plots` | the datasheet's curves, from `doc/model_sweep.csv` and the last `make signoff` run |
 | `make clock-check` | one conversion at each corner with the clock through its pin, against the logic clock |
-| `make flow` | the sequencer's OpenROAD flow alone, in `build/flow/run` |
+| `make flow` | the sequencer's OpenROAD flow alone, in `build/flow/orfs`; `make convert` and `make test` build it too |
 
 `.ci/run` installs pytest and NumPy, checks that the tools are present, runs
-`make test` and prints `signoff/pending`.
+`make test` and prints `signoff/pending`. It then prints one line for each
+step of `make test` with the result that it read from the log (the pytest
+summary and each configuration's verdict), and the count of steps passed and
+failed.
 
 The project needs these tools: `signoff` (the project's sign-off), ngspice 45
 with XSPICE and d_cosim, Verilator, Yosys with read_slang, Icarus Verilog,
@@ -128,9 +131,16 @@ most. The synthesised
 sequencer on kit-cell transistors, with the real clock through 500 Ω and
 2 ns edges, took 29 minutes of CPU for 30 µs and then stopped with a time
 step too small at the clock pin (doc/notes/integration.md), so the power row
-takes the sequencer's share from OpenSTA's report_power with the switching
-activity of the gate netlist in Icarus over the same 64 counting clocks, with
-2 ns edges on every input.
+takes the sequencer's share from OpenSTA's report_power on the flow's routed
+netlist, with its extracted parasitics and clock nets, and the switching
+activity of a timed run of that netlist in Icarus over the same 64 counting
+clocks, with 2 ns edges on every input.
+
+The sequencer is synthesised once, by the OpenROAD flow that `make flow`
+runs before sign-off. Its routed netlist is the only gate view: the reset
+test, the power bench and the flow's timing bench read it, with the cell
+delays that OpenSTA computes from its parasitics (`bertemp/gates.py`), and
+each refuses it when it is older than the RTL or the flow's settings.
 
 The benches are listed below.
 
@@ -141,7 +151,7 @@ The benches are listed below.
 | `benches/resolution.sp` | resolution | ramp time to every tap at 20 and 30 °C, LSB in °C per gain code |
 | `bertemp/wakeup_bench.py` | wakeup_settle, wakeup_first_code | charging current read from short ramps after enable, and the first code against a conversion after a 1,600-cycle wake |
 | `benches/supply.sp` | supply_sensitivity | conversions at 1.08 and 1.32 V, ramp-time shift in LSB |
-| `bertemp/power_bench.py` | power | analog supply over 64 counting clocks of a whole-chain conversion, plus the sequencer's gates in OpenSTA with the activity of the same clocks from `benches/power_activity.sv` |
+| `bertemp/power_bench.py` | power | analog supply over 64 counting clocks of a whole-chain conversion, plus the routed sequencer in OpenSTA with its parasitics and the activity of the same clocks from `benches/power_activity.sv`; also the energy of one conversion, from the start pin to done |
 | `benches/powerdown.sp` | powerdown_current | analog supply current with en low, from a transient |
 | `benches/opamp_pm.sp` | opamp_phase_margin | loop gain of the op-amp, driver, R1 and sink |
 | `benches/startup.sp` | ptat_startup, ptat_startup_drawn | PTAT output within 1 % after en and after a slow supply ramp |
@@ -149,8 +159,8 @@ The benches are listed below.
 | `bertemp/model_bench.py` | model_agreement | fits the model's terms from `benches/model_front.sp` and `benches/model_ramp.sp` at the corner, then converts at -40, 25 and 125 °C on the model and on transistors (gain code 15, zero offset) |
 | `bertemp/model_sweep.py` | error_model_mismatch | per-sample fit, trim and 5 °C sweep of the model |
 | `bertemp/logic_bench.py seq_bench` | logic_bench | `benches/seq_bench.sv` in Icarus, every code against the ramp time it was given |
-| `bertemp/logic_bench.py seq_reset` | logic_reset | `benches/seq_reset.sv` in Icarus, from unknown and random states, RTL and gate netlist |
-| `flow/run_flow.sh` | flow_setup_slack, flow_hold_slack, flow_violations | the kit's stock OpenROAD flow, then OpenROAD's timer per Liberty corner with a 5 % derate |
+| `bertemp/logic_bench.py seq_reset` | logic_reset | `benches/seq_reset.sv` in Icarus, from unknown and random states, RTL and the routed netlist with its cell delays |
+| `flow/run_flow.sh time` | flow_setup_slack, flow_hold_slack, flow_violations | the routed database of the kit's stock OpenROAD flow (`flow/run_flow.sh build`), timed by OpenROAD per Liberty corner with a 5 % derate |
 
 The trim procedure is `bertemp/trim.py`. Its tests in `tests/test_trim.py`
 feed codes of known parts, both temperature orders and faulty readings. The
@@ -173,9 +183,10 @@ copy of the project.
 | `tests/faults/gain_bus_reversed.patch` | the gain bus wired to the tap tree in reverse bit order | model_agreement |
 | `tests/faults/ptat_centroid_source.patch` | one finger of the cell-1 pair on the wrong source net in the layout script | LVS of `signoff/ptat.toml` |
 | `tests/faults/seq_offset_unsigned.patch` | the offset preload without sign extension | logic_bench |
+| `tests/faults/seq_gate_preload.patch` | the clock gate of the top counter bits not opened by the offset preload | logic_bench |
 
 The simulator options differ from the defaults in two ways, set in
-`signoff/bertemp.toml` with their reasons: trapezoidal integration and a
+`signoff/common/spice.toml` with their reasons: trapezoidal integration and a
 1 TΩ shunt on every node. The design failures met on the way are in
 `doc/notes/`, and the review of the architecture is in
 `doc/design_review.rst`.
@@ -185,11 +196,11 @@ The simulator options differ from the defaults in two ways, set in
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, `bertemp_analog.sp` and the macro `bertemp.sp` |
-| `rtl/` | the sequencer, its d_cosim wrapper and the real-number model |
+| `rtl/` | the sequencer with its package and clock gate, its d_cosim wrapper and the real-number model |
 | `benches/` | ngspice decks, their shared includes and the Icarus testbenches |
-| `bertemp/` | trim procedure, command benches, measurements, model fit, gate-netlist writer, plots |
-| `tests/` | Python tests and planted faults |
-| `signoff/` | the configurations, the locked limits and the pending list |
+| `bertemp/` | trim procedure, command benches, measurements, model fit, routed-netlist simulation, plots |
+| `tests/` | Python tests, their input cases and planted faults |
+| `signoff/` | the configurations, the locked limits, the pending list, and in `common/` the blocks and simulator options that the configurations include |
 | `layout/` | the drawing script of the PTAT generator and the picture script |
-| `flow/` | the sequencer's OpenROAD flow script, its settings and constraints |
+| `flow/` | the sequencer's OpenROAD flow script, its settings, constraints and clock-net step |
 | `doc/` | datasheet, design review, accuracy budget, corner crossings, model sweep and design notes |
