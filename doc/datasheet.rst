@@ -117,8 +117,9 @@ transistor row of the whole chain simulates the extracted PTAT generator,
 with capacitance only, and the other blocks as schematics with estimated
 wire loads. Run A is ``signoff run signoff/bertemp.toml`` and run B
 ``signoff run signoff/ptat.toml``, both made by the clean-clone ``.ci/run``
-of commit e2e48a4 on 2026-12-24, ngspice 45 on the kit's models. The
-clean-clone runs of commits df4d6ad and 01044c1 printed the same figures.
+of commit 55a7cdb on 2026-12-24, ngspice 45 on the kit's models. Every row
+that does not read the sequencer's gates printed the same figure in the
+clean-clone runs of commits df4d6ad, 01044c1 and e2e48a4.
 
 .. list-table::
    :header-rows: 1
@@ -372,8 +373,9 @@ The curves below give the error after trim over -40 to 125 °C in 5 °C steps
 on the real-number model at each corner, with the transistor readings of the
 error row at -40, 25 and 125 °C and both supply extremes. The model curves
 come from ``doc/model_sweep.csv``, written by ``make model-sweep`` on commit
-1542029 on 2026-12-24 (worst 2.5 °C at tt and 3.0 °C at ss_cold and
-ff_hot), and the points from the error bench's logs of run A.
+1542029 on 2026-12-24 and written again byte for byte on commit 55a7cdb
+(worst 2.5 °C at tt and 3.0 °C at ss_cold and ff_hot), and the points from
+the error bench's logs of run A.
 ``bertemp/plots.py`` (``make plots``) draws both.
 
 .. image:: figures/error_vs_temperature.png

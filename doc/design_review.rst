@@ -254,7 +254,8 @@ who had no part in it, and its cases are T5 to T7.
      - ``ptat_startup_drawn``, ``ptat_startup``, ``error``
 
 A reading of the power row and of the project's own checks found the cases
-below. Each is closed by the run named beside it.
+below. Each is closed by the clean-clone ``.ci/run`` of commit 55a7cdb on
+2026-12-24.
 
 .. list-table:: Power and checks
    :header-rows: 1
@@ -276,7 +277,7 @@ below. Each is closed by the run named beside it.
        netlist. The sequencer was redesigned for power (one counter, four
        clock gates, no clock tree) and draws 5.93 µW routed, the macro
        11.78 µW.
-     - ``power``, in the run named in README section 2
+     - ``power``, in the clean-clone ``.ci/run`` of commit 55a7cdb
    * - U2
      - Two synthesis paths. The Makefile's own Yosys netlist fed the reset
        test and the power bench, while the flow synthesised the RTL again, so

@@ -57,10 +57,10 @@ models.
 
 The figures come from `signoff run signoff/bertemp.toml` and
 `signoff run signoff/ptat.toml` in the clean-clone `.ci/run` of commit
-e2e48a4 on 2026-12-24 (verdicts SIGNOFF OPEN and SIGNOFF PASS, all four
+55a7cdb on 2026-12-24 (verdicts SIGNOFF OPEN and SIGNOFF PASS, all five
 planted faults caught), with reports in `build/signoff/NAME/report.json`.
-The clean-clone runs of commits df4d6ad and 01044c1 printed the same
-figures. A row marked pending is listed
+Every row that does not read the sequencer's gates printed the same figure
+as in the clean-clone runs of commits df4d6ad, 01044c1 and e2e48a4. A row marked pending is listed
 with its reason in `signoff/pending`, which CI prints. The mismatch
 contributors, the trimmed residual by block and the noise estimate are in
 `doc/accuracy.md`, the corner crossings in `doc/corner_crossings.md`.
@@ -107,12 +107,14 @@ a C++ compiler, Python 3 with NumPy, and the IHP SG13G2 kit under
 last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the pending list.
 
-One whole-chain conversion at tt takes 67.8 s of CPU on one core with the
+One whole-chain conversion at tt takes 50.9 s of CPU on one core with the
 extracted core (`/usr/bin/time ngspice -b` on the logic-clock deck that
-`make clock-check` wrote at tt on commit 1542029). The whole of `.ci/run` on a clean clone took
-1,762 s (29.4 minutes) of wall time on this 8-core machine for commit
-df4d6ad, 1,717 s for 01044c1 and 1,664 s for e2e48a4, with nothing else
-running.
+`make clock-check` wrote at tt on commit 55a7cdb, with nothing else
+running; it was 67.8 s on commit 1542029, with the first sequencer). The whole of `.ci/run` on a clean clone took
+1,914 s (31.9 minutes) of wall time on this 8-core machine for commit
+55a7cdb, with nothing else running. It was 1,664 s for e2e48a4, before the
+sequencer's flow ran ahead of sign-off and the power bench simulated the
+routed netlist.
 
 ## 4 Verification
 
@@ -121,13 +123,13 @@ sequencer in d_cosim (Verilator). Every signal between the sequencer and the
 analog side passes a kit standard cell. The 8 MHz clock reaches no analog
 block and is fed to the sequencer as a logic signal (`benches/clock_logic.inc`).
 Fed through 500 Ω with 2 ns edges into the clock pin (`benches/clock_pin.inc`),
-one conversion at tt took 422 s of CPU instead of 67.8 s (the same
-measurement on the pin-clock deck), so CI keeps the
+one conversion at tt took 422 s of CPU instead of 50.9 s (the same
+measurement on the pin-clock deck of commit 55a7cdb), so CI keeps the
 logic clock. `make clock-check` (`bertemp/clock_check.py`, configuration
 `benches/clock.toml`) converts once with each clock at tt, ss_cold and
-ff_hot. Run on commit 1542029 on 2026-12-24, it gave equal codes at every
-corner (606, 510 and 735), and the ramp times differed by 0.0016 counts at
-most. The synthesised
+ff_hot. Run on commit 55a7cdb on 2026-12-24, as on commit 1542029 before
+the sequencer's clock gates, it gave equal codes at every corner (606, 510
+and 735), and the ramp times differed by 0.0016 counts at most. The synthesised
 sequencer on kit-cell transistors, with the real clock through 500 Ω and
 2 ns edges, took 29 minutes of CPU for 30 µs and then stopped with a time
 step too small at the clock pin (doc/notes/integration.md), so the power row

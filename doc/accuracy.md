@@ -41,7 +41,7 @@ The error row stays pending. The attempts so far, each from `signoff run signoff
 
 Every corner reads 2.0 to 2.5 °C high at -40 °C, where the PTAT core's curvature and the reciprocal block's residual add (section 2 gives about 1 to 2 °C and 0.6 to 0.9 °C), and the single final reading adds up to a quarter of a degree of quantisation. With ss and ff devices the 125 °C reading is 2.5 to 3.5 °C off as well.
 
-The real-number model's trimmed sweep in 5 °C steps (`doc/model_sweep.csv`, from `make model-sweep` on commit 1542029, the model fitted at each corner) shows the shape of the error between the three transistor readings. At tt and ss_cold it is a convex bow, +2.5 °C at -40 °C, -0.5 to -1.5 °C between 50 and 95 °C and +1.5 to +3.0 °C at 125 °C. A residual a·(T − 25)·(T − 105) with a = 2.7e-4 per kelvin fits the tt bow below 110 °C, which is a relative curvature of about 9e-7 per K² in the raw count. Taken from the model's fitted terms at tt (model bench of the run named in section 2 of the README), as the second-order coefficient of a parabola through the logarithm of each factor from -40 to 105 °C, the threshold unit carries 5.2e-7 per K², V_PTAT over absolute temperature 3.4e-7, the V-to-I gain -2.2e-7 and the reciprocal of the translinear product -0.3e-7, 6.1e-7 in all. The bow's coefficient is read from codes in 0.5 °C steps, so the two figures agree only to about a third. Above 110 °C the leakage terms take over, upward with ss devices and downward with ff devices (-3.0 °C at 125 °C).
+The real-number model's trimmed sweep in 5 °C steps (`doc/model_sweep.csv`, from `make model-sweep` on commit 1542029 and again, byte for byte, on 55a7cdb, the model fitted at each corner) shows the shape of the error between the three transistor readings. At tt and ss_cold it is a convex bow, +2.5 °C at -40 °C, -0.5 to -1.5 °C between 50 and 95 °C and +1.5 to +3.0 °C at 125 °C. A residual a·(T − 25)·(T − 105) with a = 2.7e-4 per kelvin fits the tt bow below 110 °C, which is a relative curvature of about 9e-7 per K² in the raw count. Taken from the model's fitted terms at tt (model bench of the run named in section 2 of the README), as the second-order coefficient of a parabola through the logarithm of each factor from -40 to 105 °C, the threshold unit carries 5.2e-7 per K², V_PTAT over absolute temperature 3.4e-7, the V-to-I gain -2.2e-7 and the reciprocal of the translinear product -0.3e-7, 6.1e-7 in all. The bow's coefficient is read from codes in 0.5 °C steps, so the two figures agree only to about a third. Above 110 °C the leakage terms take over, upward with ss devices and downward with ff devices (-3.0 °C at 125 °C).
 
 ## 3 Trim readings
 
