@@ -36,7 +36,7 @@ Icarus 13 returns 1 for $isunknown of a concatenation, so the testbenches test a
 
 The platform's Liberty (revision 0.1.3) is older than the kit's (0.1.4), which the final timing loads, so the flow keeps a hold margin of 0.1 ns. The standalone `sta` crashed counting fanout violations, so openroad reads the database instead. With the platform's own routing tracks the router took twice as long, and the tracks of `signoff help closing` are used. The flow's KLayout deck reports only density rules, because metal fill is off, and these are not counted as violations.
 
-TritonCTS builds an H-tree with a root and two branch buffers even for four sinks, and no option of clock_tree_synthesis stops it. `flow/post_cts.tcl` removes those buffers after CTS. remove_buffers given a list of several instances removed every buffer of the design (56 of them), so each clock buffer is removed on its own.
+TritonCTS builds an H-tree with a root and two branch buffers even for four sinks, and none of the options tried (sink clustering size, diameter and levels, the buffer distances) stopped it. `flow/post_cts.tcl` removes those buffers after CTS. remove_buffers given a list of several instances removed every buffer of the design (56 of them), so each clock buffer is removed on its own.
 
 ## 4 Power
 
@@ -52,7 +52,7 @@ Every figure below is the sequencer alone, from the routed netlist with its SPEF
 | Clock tree buffers removed | 25 | 3 | 0 | 4.09 | 0.89 | 1.25 | 6.23 |
 | Four gates of eight flip-flops at most, done decoded | 24 | 3 | 0 | 3.86 | 0.97 | 1.11 | 5.93 |
 
-The 19 hold cells of the first flow sat on the offset, start, trip and en inputs. The constraints timed those ports against the clock with a minimum input delay of zero, so the clock tree's insertion delay showed as a hold violation at every flip-flop they reach. The offset is a static pin and the other three enter two-flop synchronisers, so they are now false paths. This removed the cells but saved no power, because the inputs do not move while counting. The hold cells that remain sit between the stages of the start, trip and reset synchronisers, where a flip-flop drives the next one directly and its clock-to-output delay at the fast corner is under the flow's 0.1 ns margin. They switch only when their input moves.
+The 19 hold cells of the first flow sat on the offset, start, trip and en inputs. The constraints timed those ports against the clock with a minimum input delay of zero, so the clock tree's insertion delay showed as a hold violation at every flip-flop they reach. The offset is a static pin and the other three enter two-flop synchronisers, so they are now false paths. This removed the cells but saved no power, because the inputs do not move while counting. The hold cells that remain sit between the stages of the start, trip and reset synchronisers, where one flip-flop drives the next directly and the flow's hold repair, with its 0.1 ns margin, padded the path. They switch only when their input moves.
 
 With the first clock gates, the stock CTS put two levels of sg13g2_buf_4 on every gated clock and added delay buffers and a second root net to even out the gates' insertion delay. These buffers drew as much as the flip-flops that the gates had saved. With the tree removed, the control gate drove nine flip-flops and the upper counter gate ten, past the fanout limit of eight, and the flow reported two fanout violations. The upper counter bits were then split into a middle and a top group, and done, which always equals (state == DONE), was decoded from the state instead of stored.
 
