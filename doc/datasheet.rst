@@ -317,10 +317,10 @@ netlist over the same clocks.
    * - kit cells on the sequencer's pins
      - 0.003
      - 0.001
-   * - sequencer flip-flops and clock gates
+   * - sequencer flip-flops
      - 3.86
      -
-   * - sequencer clock nets
+   * - sequencer clock gates and the clock nets that they drive
      - 0.97
      -
    * - sequencer logic
@@ -339,7 +339,7 @@ conversion energy of the analog section is the supply charge of the same
 transient over that interval, and that of the sequencer is its power from a
 timed gate-level run of the whole interval, with the trip at the transistor
 run's ramp time, times the interval. The sequencer's clock gates keep every
-flip-flop but five still while counting (``doc/notes/sequencer.md``). With en
+flip-flop but six still while counting (``doc/notes/sequencer.md``). With en
 low the analog section draws 61.9 nA at ff, 125 °C and 1.32 V. These are the
 power and powerdown_current rows of run A, and the energy figures are printed
 by the power bench in the same run.

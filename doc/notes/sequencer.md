@@ -14,7 +14,7 @@ Every flip-flop but the first stage of the start synchroniser runs on a gated cl
 | count_mid_gate | acc[7:3] | on the carry out of acc[2:0], the clear and the preload |
 | count_top_gate | acc[12:8] | on the carry out of acc[7:0], the clear and the preload |
 
-No gate drives more than eight flip-flops, which is the Liberty fanout limit, so every clock net is driven straight from its port or its gate without a tree. While counting, five flip-flops, four gates and the two clock nets that reach them switch every cycle, and the middle bits switch once in eight cycles.
+No gate drives more than eight flip-flops, which is the Liberty fanout limit, so every clock net is driven straight from its port or its gate without a tree. While counting, six flip-flops (the three low counter bits, the two trip stages and the first start stage), the clock pins of the four gates and the free and counting clock nets switch every cycle, and the middle bits switch once in eight cycles.
 
 Against the previous RTL (two counters, 36 flip-flops on one clock), the new RTL was compared pin for pin in a lockstep Icarus testbench with random en, start and trip moves and the offset changed only while en was low. Twelve seeds gave 1.43 million clocks and 1,321 conversions, 358 of them ending on the time-out or the top clamp, with no difference at any pin. With the offset also changed while counting, one seed of two gave differences, because the time-out reads the offset pin. This comparison is not part of CI, because the previous RTL is not kept in the tree.
 
@@ -40,7 +40,7 @@ TritonCTS builds an H-tree with a root and two branch buffers even for four sink
 
 ## 4 Power
 
-Every figure below is the sequencer alone, from the routed netlist with its SPEF, the kit's typical Liberty at 1.2 V and 25 °C, and the activity of the timed gate-level run over the power bench's 64 counting clocks, read by OpenSTA's report_power. Each step was run once through the whole flow on 2026-12-24.
+Every figure below is the sequencer alone, from the routed netlist with its SPEF, the kit's typical Liberty at 1.2 V and 25 °C, and the activity of the timed gate-level run over the power bench's 64 counting clocks, read by OpenSTA's report_power. Each step was run once through the whole flow on 2026-12-24. The intermediate steps were built from copies of the RTL and of `flow/config.mk` outside the tree and measured with the power bench's gate-level and OpenSTA steps; the last row is the power bench of the clean-clone CI run of 55a7cdb.
 
 | Step | Flip-flops | Hold cells | Clock buffers | Sequential (µW) | Clock (µW) | Combinational (µW) | Total (µW) |
 |---|---|---|---|---|---|---|---|
@@ -56,4 +56,4 @@ The 19 hold cells of the first flow sat on the offset, start, trip and en inputs
 
 With the first clock gates, the stock CTS put two levels of sg13g2_buf_4 on every gated clock and added delay buffers and a second root net to even out the gates' insertion delay. These buffers drew as much as the flip-flops that the gates had saved. With the tree removed, the control gate drove nine flip-flops and the upper counter gate ten, past the fanout limit of eight, and the flow reported two fanout violations. The upper counter bits were then split into a middle and a top group, and done, which always equals (state == DONE), was decoded from the state instead of stored.
 
-A flip-flop whose clock runs costs about 0.42 µW at 8 MHz even when its data holds, and the clock gate about 0.13 to 0.29 µW. The remaining 3.86 µW of sequential power is mostly the three low counter bits, the two trip synchroniser stages and the first start stage, which switch every cycle, and the four gates.
+OpenSTA puts the flip-flops in its sequential group and the clock gates, with the nets that they drive, in its clock group. In the final step the 3.86 µW of the sequential group is the six flip-flops clocked every cycle (2.09 µW in the three low counter bits, 0.83 µW in the trip stages, 0.51 µW in the first start stage) and 0.41 µW in the middle counter bits. A flip-flop whose clock runs costs about 0.42 µW at 8 MHz even when its data holds. The 0.97 µW of the clock group is the four gates: 0.13 µW for each closed one and 0.48 µW for the open counting gate with the net that it drives. These shares come from report_power -instances on the power bench's files of the CI run of 55a7cdb.
