@@ -21,7 +21,7 @@ rrst  rst_m ramp_rst 1k
 * ----------------------------------------------------------------------------
 * Ramp current, threshold sink and string
 * ----------------------------------------------------------------------------
-iramp vdda  vramp 13.7n
+iramp vdda  vramp 54.8n
 rramp vramp 0     1g
 ivth  ib_vth 0    100n
 rvth  ib_vth 0    1g

@@ -93,13 +93,15 @@ wrdata model_front_dc.txt vptat i(via) i(vhold) xstring.tap85 xstring.tap86 xstr
 * ----------------------------------------------------------------------------
 * Supply extremes
 * ----------------------------------------------------------------------------
+* Steps of 55 K lost the PTAT generator at -40 C, ss and 1.08 V, with the
+* 100 nA translinear sinks; 15 K steps keep every point on the working branch.
 alter vdda dc=1.08
 alter vddd dc=1.08
-dc temp 125 -40 -55
+dc temp 125 -40 -15
 wrdata model_front_low.txt i(vhold) vthtop
 alter vdda dc=1.32
 alter vddd dc=1.32
-dc temp 125 -40 -55
+dc temp 125 -40 -15
 wrdata model_front_high.txt i(vhold) vthtop
 .endc
 .end

@@ -21,9 +21,9 @@ renb enb_s enb 1k
 * Ia/4 follows the PTAT law at the simulation temperature.
 bia   ia      0  i = 2*8.617333e-5*(temper+273.15)*ln(100)/(13*25e3)/4
 rsia  ia      0  {rsh}
-ir1   ib_rcp1 0  50n
+ir1   ib_rcp1 0  100n
 rsr1  ib_rcp1 0  {rsh}
-ir2   ib_rcp2 0  50n
+ir2   ib_rcp2 0  100n
 rsr2  ib_rcp2 0  {rsh}
 
 * temperature probe
@@ -87,11 +87,11 @@ op
 let vt      = 8.617333e-5*(v(tprobe) + 273.15)
 let ia4     = 2*vt*ln(100)/(13*25e3)/4
 let ia4_del = ia4 + v(ia)/rshunt
-let ir1_del = 50n + v(ib_rcp1)/rshunt
-let ir2_del = 50n + v(ib_rcp2)/rshunt
+let ir1_del = 100n + v(ib_rcp1)/rshunt
+let ir2_del = 100n + v(ib_rcp2)/rshunt
 let ib0     = i(vload)
 let ia4_na  = ia4*1e9
-let prod_err_nom_pct = (ib0*4*ia4/(100n*100n) - 1)*100
+let prod_err_nom_pct = (ib0*ia4/(100n*100n) - 1)*100
 let prod_err_pct     = (ib0*ia4_del/(ir1_del*ir2_del) - 1)*100
 let loop_product = ib0*ia4_del/(ir1_del*ir2_del)
 echo "ia4_na = $&ia4_na"

@@ -125,11 +125,7 @@ module seq_bench;
   endfunction
 
   function automatic int code_for(input int offset_value, input int counts);
-    int sum;
-    sum = offset_value + counts;
-    if (sum < 0)    return 0;
-    if (sum > 1023) return 1023;
-    return sum;
+    return bertemp_expect::pin_code(offset_value + counts);
   endfunction
 
   // Ramp times sit half a period between clock edges. A trip in the same time
@@ -268,10 +264,17 @@ module seq_bench;
     return $sformatf("ramp %0d.5 periods", periods);
   endfunction
 
+  // Above the clamp at zero the code must rise with every raw code, through
+  // the bow correction too.
   task automatic sweep(input int offset_value, input int last);
+    int previous;
+    previous = -1;
     for (int periods = 0; periods <= last; periods++) begin
       enter($sformatf("sweep offset %0d %s", offset_value, ramp_label(periods)));
       convert(offset_value, periods);
+      if (previous > 0 && offset_value + counts_for(periods) <= 1023)
+        check(code > previous, $sformatf("code %0d after %0d does not rise", code, previous));
+      previous = code;
     end
   endtask
 

@@ -134,9 +134,7 @@ module seq_reset;
     offset_value = ($unsigned($random(seed)) % 1024) - 512;
     periods      = $unsigned($random(seed)) % 300;
     counts       = periods + COUNT_LATENCY;
-    expect_code  = offset_value + counts;
-    if (expect_code < 0)    expect_code = 0;
-    if (expect_code > 1023) expect_code = 1023;
+    expect_code  = bertemp_expect::pin_code(offset_value + counts);
 
     // start state
     if (kind == "x_low") begin

@@ -15,7 +15,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bertemp import gates, kit
+from bertemp import bow, gates, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CONVERT_DECK = ROOT / "benches" / "convert.sp"
@@ -63,15 +63,19 @@ class Conversion:
 
         A transient is noiseless, so the mean that production takes over 16
         conversions is stood in for by its expected value, in which the
-        truncation of the count averages to half a clock period.
+        truncation of the count averages to half a clock period. The mean is
+        that of the pin codes, which carry the bow correction.
         """
-        mean = offset + self.ramp_counts + COUNT_LATENCY - 0.5
+        raw = offset + self.ramp_counts + COUNT_LATENCY - 0.5
         if not 0 < self.code < 1023:
             raise ChainError(f"code {self.code} sits on a clamp, so its mean is not known")
-        if abs(self.code - mean) > 0.6:
-            raise ChainError(f"code {self.code} does not follow its ramp of "
-                             f"{self.ramp_counts:.3f} counts and offset {offset}")
-        return mean
+        try:
+            if abs(bow.raw_mean(self.code) - raw) > 0.6:
+                raise ChainError(f"code {self.code} does not follow its ramp of "
+                                 f"{self.ramp_counts:.3f} counts and offset {offset}")
+            return bow.pin_mean(raw)
+        except bow.BowError as error:
+            raise ChainError(str(error)) from None
 
 
 def figures(text, names):

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = gates.SEQUENCER
 MODEL = ROOT / "rtl" / "bertemp_model.sv"
 BENCH_DIR = ROOT / "benches"
+EXPECT = BENCH_DIR / "bertemp_expect.sv"
 
 RANDOM_STARTS = 50
 SEED = 1
@@ -105,7 +106,7 @@ def simulate(folder, image, name, plusargs=()):
 
 def seq_bench(folder):
     image = compile_bench(folder, "seq_bench",
-                          [*SEQUENCER, MODEL, BENCH_DIR / "seq_bench.sv"], "seq_bench")
+                          [*SEQUENCER, MODEL, EXPECT, BENCH_DIR / "seq_bench.sv"], "seq_bench")
     return {"rtl": simulate(folder, image, "seq_bench")}
 
 
@@ -124,12 +125,12 @@ def seq_reset(folder):
     # clocks arrive after the free clock as they do on silicon.
     try:
         sdf = gates.write_sdf(folder, "typ")
-        netlist = gates.compile_bench(folder, "seq_reset_gates", [gates.PACKAGE, MODEL, bench],
+        netlist = gates.compile_bench(folder, "seq_reset_gates", [gates.PACKAGE, MODEL, EXPECT, bench],
                                       "seq_reset",
                                       ["GATES"])
     except gates.GateError as failure:
         raise LogicError(str(failure)) from None
-    rtl = compile_bench(folder, "seq_reset_rtl", [*SEQUENCER, MODEL, bench], "seq_reset")
+    rtl = compile_bench(folder, "seq_reset_rtl", [*SEQUENCER, MODEL, EXPECT, bench], "seq_reset")
 
     return {
         "rtl x_low": simulate(folder, rtl, "rtl_x_low", ["+start=x_low"]),

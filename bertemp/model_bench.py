@@ -3,15 +3,17 @@
 # ----------------------------------------------------------------------------
 """Fit the model at one corner and compare its codes with the transistors'.
 
-The block decks and the three whole-chain conversions are independent, so
-they run side by side, each in a folder of its own.
+The model's terms come from block sweeps and from ramps at -40, 25 and
+125 C, so it is also compared at 0 and 105 C, between the temperatures of
+its ramp fit. The block decks and the five whole-chain conversions are
+independent, so they run side by side, each in a folder of its own.
 """
 
 from concurrent.futures import ThreadPoolExecutor
 
 from bertemp import chain, model
 
-TEMPS = (-40.0, 25.0, 125.0)
+TEMPS = (-40.0, 0.0, 25.0, 105.0, 125.0)
 GAIN, OFFSET = 15, 0
 
 
@@ -34,7 +36,7 @@ def transistor_code(corner, temp):
 
 def main():
     corner = chain.environment()
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=len(TEMPS) + 1) as pool:
         fit_job = pool.submit(fitted_terms, corner)
         chain_jobs = {temp: pool.submit(transistor_code, corner, temp) for temp in TEMPS}
         terms = fit_job.result()

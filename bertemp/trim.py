@@ -5,11 +5,15 @@
 
 The slope is read at the top gain code, where the counts are most, and the
 gain code is chosen from it. A second conversion at the lower temperature,
-with that gain and a zero offset, sets the offset word.
+with that gain and a zero offset, sets the offset word. The codes read at the
+pins carry the sequencer's bow correction (bertemp/bow.py), so each reading
+is taken back to the counter's raw code before it is used.
 """
 
 from dataclasses import dataclass
 from statistics import fmean
+
+from bertemp import bow
 
 # Transfer after trim: code = SLOPE * T(degC) + CODE_AT_ZERO
 SLOPE = 2.0
@@ -61,6 +65,14 @@ def mean_code(codes):
     return fmean(values)
 
 
+def raw_code(codes):
+    """Raw counter code of one pin code or of the mean of repeated ones."""
+    try:
+        return bow.raw_mean(mean_code(codes))
+    except bow.BowError as error:
+        raise TrimError(str(error)) from None
+
+
 def readings_in_order(readings, count=2):
     """Readings sorted by temperature, with every fault of the set refused."""
     readings = list(readings)
@@ -70,7 +82,7 @@ def readings_in_order(readings, count=2):
     if len(set(temps)) != len(temps):
         raise TrimError(f"temperature read twice: {sorted(temps)}")
     ordered = sorted(readings, key=lambda reading: reading.temp_c)
-    codes = [mean_code(reading.code) for reading in ordered]
+    codes = [raw_code(reading.code) for reading in ordered]
     for (low, high) in zip(codes, codes[1:]):
         if high <= low:
             raise TrimError(f"codes do not rise with temperature: {codes}")
@@ -93,8 +105,8 @@ def pick_gain(readings, read_gain=READ_GAIN):
 
 
 def pick_offset(code, temp_c):
-    """Offset word that puts a zero-offset code on the trimmed line."""
-    value = mean_code(code)
+    """Offset word that puts a zero-offset raw code on the trimmed line."""
+    value = raw_code(code)
     offset = round(SLOPE * temp_c + CODE_AT_ZERO - value)
     if not OFFSET_MIN <= offset <= OFFSET_MAX:
         raise TrimError(f"offset {offset} is outside {OFFSET_MIN} to {OFFSET_MAX}")

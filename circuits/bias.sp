@@ -7,9 +7,8 @@
 * Reference, two strings of two units
 * ---------------------------------------------------------------------------
 * Unit: sg13_lv_nmos W/L 6/12 over 1.5 Mohm of rppd, about 0.15 V of
-* degeneration at 100 nA. The 100 nA outputs use one unit, the 50 nA outputs
-* two in series, and the reference four, so every device has the same shape
-* and current density. The always-on switches xwr1 and xwr2 match the output
+* degeneration at 100 nA. Every output uses one unit and the reference four,
+* so every device has the same shape and current density. The always-on switches xwr1 and xwr2 match the output
 * enable switches, so their gate voltage cancels against vdda.
 xmra1  dr    g     mr1   vss  sg13_lv_nmos w=6u  l=12u
 xmrb1  mr1   g     sr1   vss  sg13_lv_nmos w=6u  l=12u
@@ -106,26 +105,22 @@ xl4    g4    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
 xk4    g4    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 
 * ---------------------------------------------------------------------------
-* Outputs, 50 nA
+* Outputs, 100 nA, translinear loop
 * ---------------------------------------------------------------------------
-xo5a   d5    g     m5    vss  sg13_lv_nmos w=6u   l=12u
-xo5b   m5    g     s5    vss  sg13_lv_nmos w=6u   l=12u
-xr5a   s5    r5    vss        rppd w=0.5u l=2885u b=0
-xr5b   r5    w5    vss        rppd w=0.5u l=2885u b=0
-xw5    w5    en    vss   vss  sg13_hv_nmos w=10u  l=0.45u
+xo5    d5    g     s5    vss  sg13_lv_nmos w=6u   l=12u
+xr5    s5    w5    vss        rppd w=0.5u l=2885u b=0
+xw5    w5    en    vss   vss  sg13_hv_nmos w=20u  l=0.45u
 xh5    s5    enb   sr1   vss  sg13_lv_nmos w=0.15u l=0.13u
-xc5    ib_rcp1 g5  d5    vss  sg13_lv_nmos w=1u   l=2u
+xc5    ib_rcp1 g5  d5    vss  sg13_lv_nmos w=2u   l=2u
 xa5    g5    d5    y     y    sg13_lv_pmos w=2u   l=2u
 xl5    g5    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
 xk5    g5    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 
-xo6a   d6    g     m6    vss  sg13_lv_nmos w=6u   l=12u
-xo6b   m6    g     s6    vss  sg13_lv_nmos w=6u   l=12u
-xr6a   s6    r6    vss        rppd w=0.5u l=2885u b=0
-xr6b   r6    w6    vss        rppd w=0.5u l=2885u b=0
-xw6    w6    en    vss   vss  sg13_hv_nmos w=10u  l=0.45u
+xo6    d6    g     s6    vss  sg13_lv_nmos w=6u   l=12u
+xr6    s6    w6    vss        rppd w=0.5u l=2885u b=0
+xw6    w6    en    vss   vss  sg13_hv_nmos w=20u  l=0.45u
 xh6    s6    enb   sr1   vss  sg13_lv_nmos w=0.15u l=0.13u
-xc6    ib_rcp2 g6  d6    vss  sg13_lv_nmos w=1u   l=2u
+xc6    ib_rcp2 g6  d6    vss  sg13_lv_nmos w=2u   l=2u
 xa6    g6    d6    y     y    sg13_lv_pmos w=2u   l=2u
 xl6    g6    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
 xk6    g6    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
@@ -171,15 +166,11 @@ cw_s4        s4        vss 3f
 cw_w4        w4        vss 2f
 cw_g4        g4        vss 3f
 cw_d5        d5        vss 3f
-cw_m5        m5        vss 2f
 cw_s5        s5        vss 3f
-cw_r5        r5        vss 2f
 cw_w5        w5        vss 2f
 cw_g5        g5        vss 3f
 cw_d6        d6        vss 3f
-cw_m6        m6        vss 2f
 cw_s6        s6        vss 3f
-cw_r6        r6        vss 2f
 cw_w6        w6        vss 2f
 cw_g6        g6        vss 3f
 cw_ib_opamp  ib_opamp  vss 2f

@@ -7,21 +7,26 @@
 * ----------------------------------------------------------------------------
 * Ramp capacitor
 * ----------------------------------------------------------------------------
-* Four equal units, 4 x 662 um^2 = 2,648 um^2, about 3.97 pF. Sized on the
-* whole chain to put tt at 1.02 of 2 counts/K, midway in the trim range.
-xcr1     vramp  vss  cap_cmim w=25.73u l=25.73u
-xcr2     vramp  vss  cap_cmim w=25.73u l=25.73u
-xcr3     vramp  vss  cap_cmim w=25.73u l=25.73u
-xcr4     vramp  vss  cap_cmim w=25.73u l=25.73u
+* Four equal units, 4 x 2,659 um^2 = 10,638 um^2, about 15.9 pF. Sized on the
+* whole chain to centre the corners in the gain-trim range (tt at code 14).
+xcr1     vramp  vss  cap_cmim w=51.57u l=51.57u
+xcr2     vramp  vss  cap_cmim w=51.57u l=51.57u
+xcr3     vramp  vss  cap_cmim w=51.57u l=51.57u
+xcr4     vramp  vss  cap_cmim w=51.57u l=51.57u
 
 * ----------------------------------------------------------------------------
 * Reset switch
 * ----------------------------------------------------------------------------
-* Thick oxide for low leakage at 125 C. The half-width dummy is driven by
+* Thick oxide for low leakage at 125 C. The half-length dummy is driven by
 * the inverted reset and takes back the channel charge that the switch
 * releases onto vramp. Both charges scale with vdda, so the residue does not.
-xrst     vramp  ramp_rst  vss    vss   sg13_hv_nmos w=0.3u l=1u       $ 4 pA at 125 C, ff, 0.3 V
-xdum     vramp  rstb      vramp  vss   sg13_hv_nmos w=0.3u l=0.5u     $ half the gate area of xrst
+* Ib flows through the closed switch until release, so the ramp starts at
+* Ib*Ron, and Ron follows vdda. At W/L 0.3/1 with the 40 to 70 nA of Ib
+* that moved the count by 1.7 to 3.2 LSB between 1.08 and 1.32 V. Seven
+* units of the old switch sit in parallel. A single W = 2 um device stalled
+* the transient at release (timestep too small on vramp) at some corners.
+xrst     vramp  ramp_rst  vss    vss   sg13_hv_nmos w=0.3u l=1u m=7     $ Ron / 7; 30 pA off at 125 C, ff
+xdum     vramp  rstb      vramp  vss   sg13_hv_nmos w=0.3u l=0.5u m=7   $ half the gate area of xrst
 xrinvp   rstb   ramp_rst  vdda   vdda  sg13_lv_pmos w=0.5u l=0.13u
 xrinvn   rstb   ramp_rst  vss    vss   sg13_lv_nmos w=0.3u l=0.13u
 

@@ -7,50 +7,45 @@
 * ----------------------------------------------------------------------------
 * Supply switches
 * ----------------------------------------------------------------------------
-* A and B share the rail top. The rppd drop (20 to 30 mV, no vdda term) gives
-* the feeder xf headroom above mid at -40 C, where mid is only
-* nVT*ln(Ia/2Iref) below top. A triode switch alone would give a drop that
-* follows vdda and moves Ib by 0.15 %.
+* A and B share the rail top. A and C run at one density, so mid sits at the
+* level of top, and the rppd drop (0.1 to 0.15 V, no vdda term) is the
+* headroom of the feeder xf.
 xsw      topr  enb  vdda vdda  sg13_hv_pmos w=4u   l=0.45u            $ 1 mV at 0.3 uA
-xrdrop   topr  top  vss        rppd w=0.5u l=192u b=0                 $ 100 kOhm, 20 to 30 mV
-xswf     topf  enb  vdda vdda  sg13_hv_pmos w=1u   l=0.45u            $ 2 mV at 70 nA
+xrdrop   topr  top  vss        rppd w=0.5u l=768u b=0                 $ 400 kOhm
+xswf     topf  enb  vdda vdda  sg13_hv_pmos w=1u   l=0.45u            $ 4 mV at 140 nA
 
 * ----------------------------------------------------------------------------
 * Translinear loop
 * ----------------------------------------------------------------------------
-* Vsg(a) - Vsg(c) + Vsg(d) - Vsg(b) = 0, so (Ia/4)*Ib = (Iref/2)^2.
-* Gate area is set by matching, since every millivolt of threshold offset
-* moves the product by 3 %. L is long rather than W wide, because the drain
-* junction leakage at 125 C grows with W. A/B = C/D = 4.8 in W keeps the leakage fraction of C equal to that
-* of D, and of A equal to that of B, at 125 C.
-* At IC 0.05 the diodes A and B sit at 0.11 V Vsd at ff_hot, so their
-* exp(-Vds/VT) term no longer bends the transfer near 125 C.
-xa       ia       ia       top  top   sg13_lv_pmos w=120u l=5u ng=48  $ W/L 24: IC 0.05 at 0.24 uA, 125 C
-xb       ib_rcp2  ib_rcp2  top  top   sg13_lv_pmos w=25u  l=5u ng=10  $ W/L 5, A/B = 4.8 = Ia/2Iref at 125 C
-xc       cdr      ia       mid  mid   sg13_lv_pmos w=120u l=5u ng=48  $ as A
-xd       out      ib_rcp2  mid  mid   sg13_lv_pmos w=25u  l=5u ng=10  $ as B
+* Vsg(a) - Vsg(c) + Vsg(d) - Vsg(b) = 0, so (Ia/4)*Ib = Iref^2.
+* The four devices run at one current density at 125 C. Each drain junction
+* then leaks one share of its channel current (under 1 %), and the shares
+* cancel to second order in the spread of Ia. The width alone sets that
+* share and the length the inversion coefficient, so L is short.
+xa       ia       ia       top  top   sg13_lv_pmos w=96u l=4u ng=48   $ 2.4 x B, Ia/4 = 0.24 uA at 125 C
+xb       ib_rcp2  ib_rcp2  top  top   sg13_lv_pmos w=40u l=4u ng=20   $ IC 0.05 at 100 nA, 125 C
+xc       cdr      ia       mid  mid   sg13_lv_pmos w=40u l=4u ng=20   $ as B
+xd       out      ib_rcp2  mid  mid   sg13_lv_pmos w=16u l=4u ng=8    $ 0.4 x B, Ib = 40 nA at 125 C
 
 * diode node loads
 * The loop gates rise with top and mid at wake-up. These caps hold ia and
 * ib_rcp2 below their final level, so the diodes charge them up quickly
 * instead of the sinks discharging them slowly.
-xcia     ia       vss  cap_cmim w=28u l=28u                            $ 1.2 pF, 0.3 of the gate load
-xcrcp2   ib_rcp2  vss  cap_cmim w=14u l=14u                            $ 0.3 pF
+xcia     ia       vss  cap_cmim w=15u l=15u                            $ 0.34 pF, 0.3 of the gate load
+xcrcp2   ib_rcp2  vss  cap_cmim w=10u l=10u                            $ 0.15 pF
 
 * ----------------------------------------------------------------------------
 * Follower feed and drain levels
 * ----------------------------------------------------------------------------
 * ib_rcp1 drives the feeder of mid, so C carries exactly the rcp1 sink.
-* xcc and xcas sit on the same gate and give C and D close drain voltages.
-* The drain junctions of C and D leak about 5 % of their currents at 125 C,
-* and these leaks cancel only while C and D see the same Vsd. The width of
-* xcc was set on the trimmed-residual testbench.
+* xcc and xcas sit on the same gate at the density of each other, so C and
+* D see the same drain voltage.
 * xhv holds the drain of xcas near 0.5 V, so the thin-oxide gate of xcas sees
 * little gate-drain voltage and its tunnelling current hardly follows vdda.
-xf       mid      ib_rcp1  topf topf  sg13_lv_pmos w=0.5u  l=4u          $ W/L 1/8: Vsg about 0.45 V sets Vsd of C and D
-xcc      ib_rcp1  ib_rcp1  cdr  cdr   sg13_lv_pmos w=20u   l=0.5u ng=4   $ level shift, W/L 40, 10 x xcas
-xcas     hs       ib_rcp1  out  out   sg13_lv_pmos w=4u    l=1u          $ output cascode, W/L 4, own well
-xhv      ib       vss      hs   hs    sg13_hv_pmos w=2u    l=1u          $ thick-oxide second cascode, no gate leakage
+xf       mid      ib_rcp1  topf topf  sg13_lv_pmos w=1u    l=6u          $ W/L 1/6 at 140 nA: Vsg sets Vsd of C and D
+xcc      ib_rcp1  ib_rcp1  cdr  cdr   sg13_lv_pmos w=40u   l=0.5u ng=8   $ level shift, W/L 80 at 100 nA
+xcas     hs       ib_rcp1  out  out   sg13_lv_pmos w=16u   l=0.5u ng=4   $ output cascode, W/L 32 at 40 nA, own well
+xhv      ib       vss      hs   hs    sg13_hv_pmos w=8u    l=1u ng=2     $ thick-oxide second cascode, no gate leakage
 
 * ----------------------------------------------------------------------------
 * Sleep clamps

@@ -160,69 +160,74 @@ xinvn4 g4b  g4  vss  vss  sg13_hv_nmos w=0.3u l=0.45u
 * tap tree, g0 at the leaves
 * ==================================================================
 * Thick-oxide pass devices: thin-oxide ones leak about 1 nA into the taps at
-* ff and 125 C, which moved vth by 0.5 %.
-xs0_00_0 leaf0  g0b   tap85  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_00_1 leaf0  g0    tap86  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_01_0 leaf1  g0b   tap87  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_01_1 leaf1  g0    tap88  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_02_0 leaf2  g0b   tap89  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_02_1 leaf2  g0    tap90  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_03_0 leaf3  g0b   tap91  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_03_1 leaf3  g0    tap92  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_04_0 leaf4  g0b   tap93  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_04_1 leaf4  g0    tap94  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_05_0 leaf5  g0b   tap95  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_05_1 leaf5  g0    tap96  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_06_0 leaf6  g0b   tap97  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_06_1 leaf6  g0    tap98  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_07_0 leaf7  g0b   tap99  vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_07_1 leaf7  g0    tap100 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_08_0 leaf8  g0b   tap101 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_08_1 leaf8  g0    tap102 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_09_0 leaf9  g0b   tap103 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_09_1 leaf9  g0    tap104 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_10_0 leaf10 g0b   tap105 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_10_1 leaf10 g0    tap106 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_11_0 leaf11 g0b   tap107 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_11_1 leaf11 g0    tap108 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_12_0 leaf12 g0b   tap109 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_12_1 leaf12 g0    tap110 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_13_0 leaf13 g0b   tap111 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_13_1 leaf13 g0    tap112 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_14_0 leaf14 g0b   tap113 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_14_1 leaf14 g0    tap114 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_15_0 leaf15 g0b   tap115 vss sg13_hv_nmos w=0.3u l=0.45u
-xs0_15_1 leaf15 g0    vthtop vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_00_0 pair0  g1b   leaf0  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_00_1 pair0  g1    leaf1  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_01_0 pair1  g1b   leaf2  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_01_1 pair1  g1    leaf3  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_02_0 pair2  g1b   leaf4  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_02_1 pair2  g1    leaf5  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_03_0 pair3  g1b   leaf6  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_03_1 pair3  g1    leaf7  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_04_0 pair4  g1b   leaf8  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_04_1 pair4  g1    leaf9  vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_05_0 pair5  g1b   leaf10 vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_05_1 pair5  g1    leaf11 vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_06_0 pair6  g1b   leaf12 vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_06_1 pair6  g1    leaf13 vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_07_0 pair7  g1b   leaf14 vss sg13_hv_nmos w=0.3u l=0.45u
-xs1_07_1 pair7  g1    leaf15 vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_00_0 quad0  g2b   pair0  vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_00_1 quad0  g2    pair1  vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_01_0 quad1  g2b   pair2  vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_01_1 quad1  g2    pair3  vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_02_0 quad2  g2b   pair4  vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_02_1 quad2  g2    pair5  vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_03_0 quad3  g2b   pair6  vss sg13_hv_nmos w=0.3u l=0.45u
-xs2_03_1 quad3  g2    pair7  vss sg13_hv_nmos w=0.3u l=0.45u
-xs3_00_0 oct0   g3b   quad0  vss sg13_hv_nmos w=0.3u l=0.45u
-xs3_00_1 oct0   g3    quad1  vss sg13_hv_nmos w=0.3u l=0.45u
-xs3_01_0 oct1   g3b   quad2  vss sg13_hv_nmos w=0.3u l=0.45u
-xs3_01_1 oct1   g3    quad3  vss sg13_hv_nmos w=0.3u l=0.45u
-xs4_00_0 vth    g4b   oct0   vss sg13_hv_nmos w=0.3u l=0.45u
-xs4_00_1 vth    g4    oct1   vss sg13_hv_nmos w=0.3u l=0.45u
+* ff and 125 C, which moved vth by 0.5 %, and their gates at vdda tunnel
+* into the taps they pass.
+* Near the top of the string the pass devices run at a gate overdrive of
+* only a few tens of mV at ss and 1.08 V. The comparator's input charge
+* current then lifts vth through the tree resistance, which depends on vdda,
+* so the devices are wide.
+xs0_00_0 leaf0  g0b   tap85  vss sg13_hv_nmos w=4u l=0.45u     $ tree about 0.25 Mohm at code 31, ss, 1.08 V
+xs0_00_1 leaf0  g0    tap86  vss sg13_hv_nmos w=4u l=0.45u
+xs0_01_0 leaf1  g0b   tap87  vss sg13_hv_nmos w=4u l=0.45u
+xs0_01_1 leaf1  g0    tap88  vss sg13_hv_nmos w=4u l=0.45u
+xs0_02_0 leaf2  g0b   tap89  vss sg13_hv_nmos w=4u l=0.45u
+xs0_02_1 leaf2  g0    tap90  vss sg13_hv_nmos w=4u l=0.45u
+xs0_03_0 leaf3  g0b   tap91  vss sg13_hv_nmos w=4u l=0.45u
+xs0_03_1 leaf3  g0    tap92  vss sg13_hv_nmos w=4u l=0.45u
+xs0_04_0 leaf4  g0b   tap93  vss sg13_hv_nmos w=4u l=0.45u
+xs0_04_1 leaf4  g0    tap94  vss sg13_hv_nmos w=4u l=0.45u
+xs0_05_0 leaf5  g0b   tap95  vss sg13_hv_nmos w=4u l=0.45u
+xs0_05_1 leaf5  g0    tap96  vss sg13_hv_nmos w=4u l=0.45u
+xs0_06_0 leaf6  g0b   tap97  vss sg13_hv_nmos w=4u l=0.45u
+xs0_06_1 leaf6  g0    tap98  vss sg13_hv_nmos w=4u l=0.45u
+xs0_07_0 leaf7  g0b   tap99  vss sg13_hv_nmos w=4u l=0.45u
+xs0_07_1 leaf7  g0    tap100 vss sg13_hv_nmos w=4u l=0.45u
+xs0_08_0 leaf8  g0b   tap101 vss sg13_hv_nmos w=4u l=0.45u
+xs0_08_1 leaf8  g0    tap102 vss sg13_hv_nmos w=4u l=0.45u
+xs0_09_0 leaf9  g0b   tap103 vss sg13_hv_nmos w=4u l=0.45u
+xs0_09_1 leaf9  g0    tap104 vss sg13_hv_nmos w=4u l=0.45u
+xs0_10_0 leaf10 g0b   tap105 vss sg13_hv_nmos w=4u l=0.45u
+xs0_10_1 leaf10 g0    tap106 vss sg13_hv_nmos w=4u l=0.45u
+xs0_11_0 leaf11 g0b   tap107 vss sg13_hv_nmos w=4u l=0.45u
+xs0_11_1 leaf11 g0    tap108 vss sg13_hv_nmos w=4u l=0.45u
+xs0_12_0 leaf12 g0b   tap109 vss sg13_hv_nmos w=4u l=0.45u
+xs0_12_1 leaf12 g0    tap110 vss sg13_hv_nmos w=4u l=0.45u
+xs0_13_0 leaf13 g0b   tap111 vss sg13_hv_nmos w=4u l=0.45u
+xs0_13_1 leaf13 g0    tap112 vss sg13_hv_nmos w=4u l=0.45u
+xs0_14_0 leaf14 g0b   tap113 vss sg13_hv_nmos w=4u l=0.45u
+xs0_14_1 leaf14 g0    tap114 vss sg13_hv_nmos w=4u l=0.45u
+xs0_15_0 leaf15 g0b   tap115 vss sg13_hv_nmos w=4u l=0.45u
+xs0_15_1 leaf15 g0    vthtop vss sg13_hv_nmos w=4u l=0.45u
+xs1_00_0 pair0  g1b   leaf0  vss sg13_hv_nmos w=4u l=0.45u     $ as the leaves
+xs1_00_1 pair0  g1    leaf1  vss sg13_hv_nmos w=4u l=0.45u
+xs1_01_0 pair1  g1b   leaf2  vss sg13_hv_nmos w=4u l=0.45u
+xs1_01_1 pair1  g1    leaf3  vss sg13_hv_nmos w=4u l=0.45u
+xs1_02_0 pair2  g1b   leaf4  vss sg13_hv_nmos w=4u l=0.45u
+xs1_02_1 pair2  g1    leaf5  vss sg13_hv_nmos w=4u l=0.45u
+xs1_03_0 pair3  g1b   leaf6  vss sg13_hv_nmos w=4u l=0.45u
+xs1_03_1 pair3  g1    leaf7  vss sg13_hv_nmos w=4u l=0.45u
+xs1_04_0 pair4  g1b   leaf8  vss sg13_hv_nmos w=4u l=0.45u
+xs1_04_1 pair4  g1    leaf9  vss sg13_hv_nmos w=4u l=0.45u
+xs1_05_0 pair5  g1b   leaf10 vss sg13_hv_nmos w=4u l=0.45u
+xs1_05_1 pair5  g1    leaf11 vss sg13_hv_nmos w=4u l=0.45u
+xs1_06_0 pair6  g1b   leaf12 vss sg13_hv_nmos w=4u l=0.45u
+xs1_06_1 pair6  g1    leaf13 vss sg13_hv_nmos w=4u l=0.45u
+xs1_07_0 pair7  g1b   leaf14 vss sg13_hv_nmos w=4u l=0.45u
+xs1_07_1 pair7  g1    leaf15 vss sg13_hv_nmos w=4u l=0.45u
+xs2_00_0 quad0  g2b   pair0  vss sg13_hv_nmos w=4u l=0.45u     $ as the leaves
+xs2_00_1 quad0  g2    pair1  vss sg13_hv_nmos w=4u l=0.45u
+xs2_01_0 quad1  g2b   pair2  vss sg13_hv_nmos w=4u l=0.45u
+xs2_01_1 quad1  g2    pair3  vss sg13_hv_nmos w=4u l=0.45u
+xs2_02_0 quad2  g2b   pair4  vss sg13_hv_nmos w=4u l=0.45u
+xs2_02_1 quad2  g2    pair5  vss sg13_hv_nmos w=4u l=0.45u
+xs2_03_0 quad3  g2b   pair6  vss sg13_hv_nmos w=4u l=0.45u
+xs2_03_1 quad3  g2    pair7  vss sg13_hv_nmos w=4u l=0.45u
+xs3_00_0 oct0   g3b   quad0  vss sg13_hv_nmos w=4u l=0.45u     $ as the leaves
+xs3_00_1 oct0   g3    quad1  vss sg13_hv_nmos w=4u l=0.45u
+xs3_01_0 oct1   g3b   quad2  vss sg13_hv_nmos w=4u l=0.45u
+xs3_01_1 oct1   g3    quad3  vss sg13_hv_nmos w=4u l=0.45u
+xs4_00_0 vth    g4b   oct0   vss sg13_hv_nmos w=4u l=0.45u     $ as the leaves
+xs4_00_1 vth    g4    oct1   vss sg13_hv_nmos w=4u l=0.45u
 
 * ==================================================================
 * estimated wire loads

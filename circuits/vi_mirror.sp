@@ -54,23 +54,26 @@ xmcopyc sinkin vbc   copyd vdda sg13_lv_pmos w=2u l=1u
 * 100 nA input diode and a 50 nA copy for vbn
 xmbin   ib_vi  ib_vi vdda  vdda sg13_lv_pmos w=1u   l=2u
 xmbn    vbn    ib_vi vdda  vdda sg13_lv_pmos w=0.5u l=2u
-* vbn: a diode at 100 times the sink cascodes' current density, so the
+* vbn: a thick-oxide diode at 100 times the sink cascodes' current density, so the
 * bottom devices keep nVT*ln(100), 6 to 7 VT, at every temperature
-xmrsc   vbn    vbn   vss   vss  sg13_lv_nmos w=0.5u l=25u
+xmrsc   vbn    vbn   vss   vss  sg13_hv_nmos w=0.5u l=25u
 * Driver replica in moderate inversion and cascode replica: the driver keeps
 * about 0.2 V across it at ff and 125 C, where Ia*Rs is largest.
 xmrdrv  vrep   vrep  vcsw  vdda sg13_lv_pmos w=0.5u l=6u
 xmrcas  vbc    vbc   vrep  vdda sg13_lv_pmos w=0.5u l=1u
-xmnbc   vbc    vbn   vbcsw vss  sg13_lv_nmos w=0.5u l=25u
+xmnbc   vbc    vbn   vbcsw vss  sg13_hv_nmos w=0.5u l=25u
 
 * ==================================================================
 * 1:1 sink
 * ==================================================================
 * Wide-swing cascode with W/L 1/16 bottom devices: both bottom devices see
 * the same Vds, and their Vgs stays about 0.08 V above it at ff and 125 C.
-xmsinc  sinkin vbn    sinka vss sg13_lv_nmos w=32u l=4u ng=8
+* Thick-oxide cascodes: ia follows vdda through the reciprocal's rail, and
+* the drain-induced barrier lowering of thin-oxide cascodes passed 0.15 % of
+* Ia per 0.24 V on to the bottom devices. Short, so vbn charges quickly.
+xmsinc  sinkin vbn    sinka vss sg13_hv_nmos w=8u l=1u ng=2
 xmsinb  sinka  sinkin vss   vss sg13_lv_nmos w=1u l=16u
-xmsoutc ia     vbn    sinkb vss sg13_lv_nmos w=32u l=4u ng=8
+xmsoutc ia     vbn    sinkb vss sg13_hv_nmos w=8u l=1u ng=2
 xmsoutb sinkb  sinkin vss   vss sg13_lv_nmos w=1u l=16u
 
 * ==================================================================

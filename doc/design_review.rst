@@ -219,7 +219,8 @@ who had no part in it, and its cases are T5 to T7.
      - ``power``
    * - T5
      - In sleep the reciprocal block parks ib_rcp1 and ib_rcp2 at vss, so
-       the 50 nA cascodes pass 27.5 nA of the pin current at ff, 125 °C. The
+       the 50 nA cascodes pass 27.5 nA of the pin current at ff, 125 °C
+       (figures of the 50 nA sinks, before they became 100 nA units). The
        pin sleeps 56 mV below its active level, and the chain's wake-up at
        ff_hot, 125 °C takes 13.5 µs instead of about 9.5 µs.
      - Serious
@@ -303,3 +304,60 @@ below. Each is closed by the clean-clone ``.ci/run`` of commit 55a7cdb on
        configuration's verdict), then the count of steps passed and failed.
        A configuration that was not reached counts as failed.
      - The output of ``.ci/run`` in the same run
+
+An analysis of the error row by the shares of the model's fitted terms found
+the cases below. Each is closed by the clean-clone ``.ci/run`` named in
+section 2 of the README.
+
+.. list-table:: Error row and trim reach
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The translinear product's hot-end term put +2.6 °C (ss_cold) and
+       -4.4 °C (ff_hot) into the trimmed error at 125 °C. In situ the drain
+       junctions of C and D leaked 4.3 to 5.7 % each at 125 °C and cancelled
+       only at the Ia of the block bench, while Ia moves ±12 % with the R1
+       corner. The block bench, with an ideal Ia, showed at most 0.9 °C.
+     - Serious
+     - Loop at one current density with 100 nA sinks, each drain leak under
+       1.2 %, a 400 kΩ feeder drop, a four-times larger ramp capacitor, and a
+       fixed bow correction below 25 °C in the sequencer (bertemp/bow.py).
+       The in-situ bench benches/recip_situ.sp prints the leak of each loop
+       device.
+     - ``error``, ``recip_situ``, ``logic_bench``, ``logic_reset``,
+       ``tests/test_bow.py``, ``tests/test_trim.py``
+   * - V2
+     - The nominal part needed gain code 9 at tt, 1 at ss_cold and 21 at
+       ff_hot, so about one ss part in eight would need a code below 0 once
+       the slope mismatch (about 1.4 codes sigma) is added.
+     - Serious
+     - The ramp capacitor is sized to centre the corners in the trim range
+       (doc/accuracy.md, section 5).
+     - ``error`` (gain codes), ``error_model_mismatch`` (per-sample codes)
+   * - V3
+     - The model was fitted at -40, 25 and 125 °C and compared with the
+       transistors only at those temperatures, so model_agreement could not
+       fail between them.
+     - Minor
+     - The model bench also converts at 0 and 105 °C.
+     - ``model_agreement``
+   * - V4
+     - At gain code 31 the supply row read 4.45 LSB at ss_cold: the tap
+       tree's thick-oxide pass devices had 3 MΩ of on-resistance at 1.08 V.
+       At code 15 the row was met only because that shift offset a +0.18 %
+       move of Ia/4 with the supply, from the drain-induced barrier lowering
+       of the vi_mirror sink cascodes. With the loop's larger Ib, the reset
+       switch's Ib·Ron at release moved the code by 1.7 to 3.2 LSB.
+     - Serious
+     - Pass devices of W = 4 µm (doc/notes/rstring.md), thick-oxide sink
+       cascodes in vi_mirror (doc/notes/vi_mirror.md), and a W/L 2/1 reset
+       switch (doc/notes/itc.md). The supply bench converts at gain codes 0
+       and 31 and reports the worse.
+     - ``supply_sensitivity``
+

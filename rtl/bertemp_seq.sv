@@ -182,7 +182,6 @@ module bertemp_seq #(
   end
 
   // Output clamp
-  // The code pins stay low until done, so they do not toggle while counting.
   logic [9:0] clamped;
 
   always_comb begin
@@ -191,6 +190,24 @@ module bertemp_seq #(
     else                      clamped = acc[9:0];
   end
 
-  assign code = done ? clamped : 10'd0;
+  // Bow correction
+  // Every code below 25 C loses one count for each threshold above it, the
+  // rounded bow of the trimmed transfer (bertemp/bow.py). The comparators see
+  // zero until done, so they do not toggle while counting.
+  localparam int unsigned BOW_STEPS = bertemp_pkg::BOW_STEPS;
+  localparam int unsigned BOW_WIDTH = $clog2(BOW_STEPS + 1);
+
+  logic [9:0]           settled;
+  logic [BOW_WIDTH-1:0] bow;
+
+  assign settled = done ? clamped : 10'd0;
+
+  always_comb begin
+    bow = '0;
+    for (int i = 0; i < BOW_STEPS; i++)
+      if (settled < bertemp_pkg::BOW_THRESHOLDS[10*i +: 10]) bow = bow + 1'b1;
+  end
+
+  assign code = (settled > 10'(bow)) ? settled - 10'(bow) : 10'd0;
 
 endmodule

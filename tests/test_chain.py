@@ -87,7 +87,8 @@ def test_command_exits_one_on_failure():
 # expected mean of repeated conversions
 def test_mean_code_adds_latency_less_half_a_count():
     assert chain.Conversion(608, 606.70).mean_code(0) == pytest.approx(608.2)
-    assert chain.Conversion(97, 606.70).mean_code(-511) == pytest.approx(97.2)
+    # below code 306 the pins carry the bow correction, six codes at raw 97
+    assert chain.Conversion(91, 606.70).mean_code(-511) == pytest.approx(91.2)
 
 
 @pytest.mark.parametrize("code, counts, offset", [

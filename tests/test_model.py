@@ -5,7 +5,7 @@
 import numpy
 import pytest
 
-from bertemp import model, trim
+from bertemp import bow, model, trim
 
 TEMPS = numpy.arange(-40.0, 126.0, 5.0)
 SUPPLY_TEMPS = numpy.array([-40.0, 15.0, 70.0, 125.0])
@@ -215,7 +215,7 @@ def test_model_counts_its_own_ramp_time(tmp_path, temp, gain, offset):
     result = model.convert(vvp, KNOWN, temp, 1.2, gain, offset)
     counts = model.ramp_ns(KNOWN, temp, 1.2, gain) / 125.0
     assert result.ramp_counts == pytest.approx(counts, rel=1e-6)
-    assert result.code == max(0, min(1023, offset + int(counts) + 2))
+    assert result.code == bow.pin(max(0, min(1023, offset + int(counts) + 2)))
 
 
 # A tap base one higher must read as one gain code more.

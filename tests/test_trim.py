@@ -4,15 +4,22 @@
 
 import pytest
 
-from bertemp import trim
+from bertemp import bow, trim
 from bertemp.trim import Reading, TrimError
 
 
-def part(counts_per_kelvin, latency=0.0):
-    """Ideal PTAT part: code at a temperature, gain code and offset word."""
+def part(counts_per_kelvin, latency=0.0, bowed=False):
+    """PTAT part: pin code at a temperature, gain code and offset word.
+
+    A bowed part carries the curvature that the sequencer's bow correction
+    takes out, 2*GAIN*(T - 25)*(T - 105) kelvin.
+    """
     def convert(temp_c, gain, offset):
-        raw = counts_per_kelvin * (temp_c + 273.15) * trim.gain_factor(gain) + latency
-        return min(max(round(raw) + offset, 0), 1023)
+        kelvin = temp_c + 273.15
+        if bowed:
+            kelvin += 2 * bow.GAIN * (temp_c - 25) * (temp_c - 105)
+        raw = counts_per_kelvin * kelvin * trim.gain_factor(gain) + latency
+        return bow.pin(min(max(round(raw) + offset, 0), 1023))
     return convert
 
 
@@ -32,7 +39,7 @@ def test_formula_reads_at_top_gain_code():
     # readings at g = 15 would answer 1 here instead of 15.
     readings = readings_of(part(2.0))
     low, high = sorted(readings, key=lambda r: r.temp_c)
-    slope = (high.code - low.code) / 80
+    slope = (trim.raw_code(high.code) - trim.raw_code(low.code)) / 80
     assert round(200 / slope - trim.TAP_BASE) == 1
     assert trim.pick_gain(readings)[0] == 15
 
@@ -62,7 +69,13 @@ def test_gain_out_of_reach_fails(counts_per_kelvin):
 def test_averaged_readings_keep_fraction():
     readings = [Reading(25.0, [180, 181]), Reading(105.0, [365, 366, 365, 366])]
     _, slope = trim.pick_gain(readings)
-    assert slope == pytest.approx(185 / 80)
+    assert slope == pytest.approx((365.5 - bow.raw_mean(180.5)) / 80)
+
+
+def test_readings_are_taken_back_through_the_bow():
+    # pin 180 is raw 184, four codes of correction; above code 306 none
+    assert trim.raw_code(180) == 184
+    assert trim.raw_code([400, 401]) == 400.5
 
 
 # offset choice
@@ -75,19 +88,26 @@ def test_offset_out_of_pin_range_fails():
     with pytest.raises(TrimError):
         trim.pick_offset(900, 25.0)
     with pytest.raises(TrimError):
-        trim.pick_offset(2, 130.0)
+        trim.pick_offset(5, 140.0)
 
 
 # whole procedure
 @pytest.mark.parametrize("counts_per_kelvin", [1.8, 2.0, 2.25])
 def test_trimmed_part_reads_temperature(counts_per_kelvin):
-    convert = part(counts_per_kelvin, latency=6)
+    convert = part(counts_per_kelvin, latency=6, bowed=True)
     result = trim.trim(convert)
     for temp in (-40.0, 25.0, 125.0):
         code = convert(temp, result.gain, result.offset)
         error = trim.code_to_temp(code) - temp
         assert abs(error) < 1.5, (temp, code, error)
     assert trim.code_to_temp(convert(25.0, result.gain, result.offset)) == pytest.approx(25.0, abs=0.5)
+
+
+def test_straight_part_reads_the_correction_below_25c():
+    convert = part(2.0, latency=6)
+    result = trim.trim(convert)
+    error = trim.code_to_temp(convert(-40.0, result.gain, result.offset)) + 40.0
+    assert error == pytest.approx(-bow.correction(176) / 2, abs=0.75)
 
 
 def test_trim_in_reverse_temperature_order():

@@ -24,12 +24,34 @@ The error row is judged on the whole chain after the two-point trim at 25 and 10
 
 | Block | Figure | tt | ss process | ff process |
 |---|---|---|---|---|
-| recip | residual at -40 / 125 °C | 0.80 / 0.55 °C | 0.85 / 0.79 °C | 0.64 / -0.91 °C |
+| recip | residual at -40 / 125 °C | 1.79 / -0.02 °C | 1.81 / 0.15 °C | 1.70 / -0.81 °C |
 | itc mirror | residual at 125 °C | | | 0.09 °C |
 | ptat_core (drawn), 1.08 and 1.32 V | residual at -40 / 125 °C | 1.04 to 1.09 / 0.22 °C | 0.61 to 0.64 / 0.13 °C | 1.96 to 2.00 / 0.42 °C |
 | comparator | residual at -40 / 125 °C from its delay | -0.18 / -0.04 °C | | |
 
 The recip figures come from benches/recip.sp (doc/notes/recip.md), the itc figure from benches/itc.sp, the PTAT figures from benches/ptat_core.sp on the drawn core at both supplies (`signoff sim` on the three corners with `--at vdd=1.08,1.32`), and the comparator delays of 0.84, 0.80 and 0.65 µs from benches/comparator.sp at tt (doc/notes/comparator.md). The PTAT core's own curvature is the largest share at -40 °C, about 1 °C at tt and 2 °C with ff devices. The leakage into every node of the loop and the ramp at ff, 125 °C is tabulated in doc/notes/recip.md and doc/notes/itc.md. The -3.3 °C that the reciprocal block gave at ff_hot was not leakage but the exp(-Vds/VT) terms of its diodes at 63 mV, and longer devices brought it to -0.9 °C.
+
+### 2.1 Shares of the fitted terms
+
+The model bench fits each factor of the ramp time (V_PTAT, the V-to-I gain, the translinear product Ia·Ib and the threshold unit) with a quadratic in T and a hot-end term a·exp((T − 125)/k). bertemp/term_share.py trims the model of one corner as the error bench trims the transistors and reads it at −40 and 125 °C at the corner's supply. A hot-end term trades against the linear and quadratic terms in the fit, so it is not zeroed alone. Instead each factor is replaced by its least-squares quadratic from −40 to 125 °C (its hot-end share), or by its least-squares line (its curvature share), and the part is trimmed again. The errors come from the expected code, without count truncation. The table below gives the shares in °C at −40 / 125 °C, with the gain code that each trim picked, for the terms of the model bench on commit d2f76ff (`python3 -m bertemp.term_share tt=LOG ss_cold=LOG ff_hot=LOG` on the three command.log files of `signoff sim signoff/bertemp.toml model --corner tt,ss_cold,ff_hot --samples 0`).
+
+| Term | tt share at -40 / 125 °C | ss_cold share at -40 / 125 °C | ff_hot share at -40 / 125 °C |
+|---|---|---|---|
+| trimmed error, every term | +2.65 / +1.27 (code 9) | +2.61 / +3.17 (code 2) | +1.66 / -3.22 (code 21) |
+| V_PTAT, hot end | -0.12 / +0.24 (code 9) | -0.08 / +0.13 (code 2) | -0.27 / +0.49 (code 21) |
+| V-to-I gain, hot end | -0.04 / +0.12 (code 9) | -0.03 / +0.07 (code 2) | -0.07 / +0.18 (code 21) |
+| translinear product, hot end | -0.00 / +0.01 (code 9) | -0.78 / +2.56 (code 1) | +2.32 / -4.39 (code 23) |
+| threshold unit, hot end | -0.02 / +0.06 (code 9) | -0.07 / +0.18 (code 2) | -0.02 / +0.23 (code 21) |
+| every hot end | -0.19 / +0.44 (code 9) | -1.46 / +2.43 (code 1) | +1.06 / -2.82 (code 22) |
+| V_PTAT, curvature | +1.69 / -0.03 (code 10) | +0.79 / +0.80 (code 2) | +1.88 / +0.38 (code 22) |
+| V-to-I gain, curvature | -0.16 / -0.29 (code 9) | -0.25 / -0.45 (code 2) | -0.02 / -0.03 (code 21) |
+| translinear product, curvature | -0.03 / -0.05 (code 9) | +1.46 / -0.10 (code 2) | -3.75 / -1.72 (code 21) |
+| threshold unit, curvature | +1.72 / +0.37 (code 10) | +0.88 / +1.16 (code 2) | +2.10 / +1.08 (code 22) |
+| comparator kick and delay, curvature | -0.07 / -0.07 (code 9) | +2.09 / +0.66 (code 3) | -0.26 / -0.35 (code 21) |
+
+The hot end of the translinear product carries +2.56 °C at 125 °C at ss_cold and −4.39 °C at ff_hot. It is a node condition of the whole chain, and the block bench does not reproduce it. benches/recip_situ.sp holds the whole analog section at a mid-ramp state and prints the drain junction leak of each loop device as a share of its channel current. At 125 °C the devices C and D leaked 4.3 to 5.7 % each (doc/notes/recip.md, section 5). Their leaks cancelled only at the Ia of the block bench, and in situ Ia moves by ±12 % with the R1 corner, so the loop factor departed from its 25 to 105 °C line by −0.53 % at ss_cold and +1.09 % at ff_hot at 125 °C. The other hot-end terms are small. benches/vi_situ.sp, benches/th_situ.sp and benches/ptat_situ.sp show no junction leak above 0.15 % in vi_mirror, the threshold path or the PTAT core (doc/notes/vi_mirror.md, itc.md and ptat_core.md), and their fitted hot-end terms stand in for curvature. At tt the error at −40 °C is curvature of V_PTAT and of the threshold unit, +1.7 °C each.
+
+The reciprocal loop was rebuilt at one current density with 100 nA sinks, each drain leak under 1.2 % (doc/notes/recip.md). What remains is a bow common to every corner, +2.4 to +2.7 °C at −40 °C before the bow correction. The sequencer subtracts round(1.3e-4·(306 − c)·(466 − c)) from every code c below 306 (bertemp/bow.py), which is 5 codes at −40 °C. Codes from 306 up are not corrected, because the corners part above 105 °C.
 
 The error row stays pending. The attempts so far, each from `signoff run signoff/bertemp.toml`, are listed below with the worst trimmed error at tt, ss_cold and ff_hot.
 
@@ -45,7 +67,7 @@ The real-number model's trimmed sweep in 5 °C steps (`doc/model_sweep.csv`, fro
 
 ## 3 Trim readings
 
-Production averages 16 conversions for each trim reading. A transient is noiseless, so 16 conversions of the testbench would give one code 16 times. The error bench therefore takes the expected value of the mean, which is the preload plus the ramp time in clock periods plus the sequencer's count latency of two clocks less half a clock (`Conversion.mean_code` in bertemp/chain.py). The readings after trim, at -40, 25 and 125 °C, stay single codes. A gain code outside 0 to 31 fails the trim with an error, as an offset outside -512 to 511 does.
+Production averages 16 conversions for each trim reading. A transient is noiseless, so 16 conversions of the testbench would give one code 16 times. The error bench therefore takes the expected value of the mean, which is the preload plus the ramp time in clock periods plus the sequencer's count latency of two clocks less half a clock (`Conversion.mean_code` in bertemp/chain.py). The readings after trim, at -40, 25 and 125 °C, stay single codes. The pin codes below 306 carry the bow correction, so the trim takes every reading back to the counter's raw code first (`trim.raw_code`, the inverse of the correction, which is strictly monotonic), and the error bench gives the expected mean of the pin codes (`bow.pin_mean`). A gain code outside 0 to 31 fails the trim with an error, as an offset outside -512 to 511 does.
 
 ## 4 Noise of one conversion
 

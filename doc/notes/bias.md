@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Every current is set by a degenerated unit: an sg13_lv_nmos of W/L 6/12 µm over 1.5 MΩ of rppd (2,885 µm at 0.5 µm width). At 100 nA the resistor drops about 0.15 V, which is several times the 33 mV of n·VT, so the copy error of a unit is its threshold mismatch divided by about 0.18 V instead of by n·VT. A 100 nA output uses one unit, a 50 nA output two units and two resistors in series, and the reference four units as two such strings in parallel. All devices therefore have the same shape and current density, and the reference, with four times the area of a 100 nA copy, adds little to the spread of each output.
+Every current is set by a degenerated unit: an sg13_lv_nmos of W/L 6/12 µm over 1.5 MΩ of rppd (2,885 µm at 0.5 µm width). At 100 nA the resistor drops about 0.15 V, which is several times the 33 mV of n·VT, so the copy error of a unit is its threshold mismatch divided by about 0.18 V instead of by n·VT. Every output uses one unit, and the reference four units as two strings of two in parallel. All devices therefore have the same shape and current density, and the reference, with four times the area of a 100 nA copy, adds little to the spread of each output.
 
 The iref pin is the gate of the follower xmf, which drives the unit gate line g from its own 112 nA supplied by vdda and sunk by xuf, a slightly wider unit. The pin current flows through the reference diode xcr, the twin of xmf, into the reference drain dr. The pin thus sits at g plus one Vgs of xmf (0.39 to 0.77 V), and the gate line, with about 3 pF of unit gates, is driven by the follower and not by the 0.55 µS of the degenerated reference alone.
 
@@ -22,31 +22,27 @@ The ports are listed below.
 | en, enb | input | enable and its complement |
 | iref | input | 100 nA reference current, biased in sleep |
 | ib_opamp, ib_vi, ib_comp, ib_vth | output | 100 nA sinks |
-| ib_rcp1, ib_rcp2 | output | 50 nA sinks |
+| ib_rcp1, ib_rcp2 | output | 100 nA sinks for the translinear loop |
 
 ## 3 Operating figures
 
-The figures below come from benches/bias.sp without mismatch, with every output at 0.7 V unless noted. The output and supply steps are applied to a block that is enabled from its operating point, and settling is judged on 100 ns averages of all six outputs.
+The figures below come from benches/bias.sp without mismatch, with every output at 0.7 V unless noted (`signoff sim signoff/bertemp.toml bias --corner tt,ss_cold,ff_hot --samples 0`, on the circuits of this release). The output and supply steps are applied to a block that is enabled from its operating point, and settling is judged on 100 ns averages of all six outputs.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 100 nA outputs (nA) | 99.93 | 100.03 | 100.22 |
-| 50 nA outputs (nA) | 49.71 | 49.61 | 50.01 |
+| 100 nA outputs (nA) | 99.97 | 100.04 | 100.29 |
 | 100 nA output at 0.4 V (nA) | 99.86 | 99.83 | 99.98 |
 | 100 nA output change, 0.4 to 0.9 V (%) | 0.0087 | 0.18 | 0.079 |
-| 50 nA output change, 0.4 to 0.9 V (%) | 0.0059 | 0.097 | 0.074 |
-| 100 nA output change, vdda 1.08 to 1.32 V (%) | 0.0012 | 0.0036 | 0.136 |
-| 50 nA output change, vdda 1.08 to 1.32 V (%) | 0.0093 | 0.011 | 0.140 |
-| v(iref) (mV) | 606.8 | 772.1 | 387.2 |
+| 100 nA output change, vdda 1.08 to 1.32 V (%) | 0.0016 | 0.0039 | 0.137 |
+| v(iref) (mV) | 606.9 | 772.1 | 387.4 |
 | own supply current (µA) | 0.486 | 0.281 | 0.774 |
-| settling to 0.5 % from en (µs) | 3.3 | 2.1 | 5.8 |
+| settling to 0.5 % from en (µs) | 4.0 | 2.0 | 6.3 |
 | sleep supply current (nA) | 0.013 | 0.012 | 0.36 |
 | sleep leakage of one 100 nA output (nA) | 0.003 | 0.001 | 0.95 |
-| sleep leakage of one 50 nA output (nA) | 0.002 | 0.001 | 0.47 |
 
-The 100 nA outputs at ff_hot are read 10 µs after wake-up and are still 0.2 % above their settled value of 99.98 nA. The copies are low by v(iref) divided by the 1 GΩ source resistance of the testbench reference (0.61, 0.77 and 0.39 nA). Apart from that loss the 50 nA outputs are within 0.05 % of nominal at all three corners, and the 100 nA outputs are 0.54 % (tt), 0.80 % (ss_cold) and 0.37 % (ff_hot) high.
+The 100 nA outputs at ff_hot are read 10 µs after wake-up and are still 0.2 % above their settled value of 99.98 nA. The copies are low by v(iref) divided by the 1 GΩ source resistance of the testbench reference (0.61, 0.77 and 0.39 nA). Apart from that loss the outputs are 0.54 % (tt), 0.80 % (ss_cold) and 0.37 % (ff_hot) high. The two translinear sinks were 50 nA pairs of units until the loop moved to 100 nA (doc/notes/recip.md), and the two extra units of gate charge lengthened the settling from 3.3 to 4.0 µs at tt and from 5.8 to 6.3 µs at ff_hot.
 
-The spread over 30 fixed-seed mismatch samples of benches/bias.sp at tt is given below.
+The spread over 30 fixed-seed mismatch samples of benches/bias.sp at tt is given below. It was run before the translinear sinks became single units, so their rows are those of the pairs, and as single units they are expected to spread like the other 100 nA outputs.
 
 | Output | Mean (nA) | σ (nA) | σ/mean (%) |
 |---|---|---|---|
@@ -54,18 +50,18 @@ The spread over 30 fixed-seed mismatch samples of benches/bias.sp at tt is given
 | ib_vi | 99.97 | 0.208 | 0.21 |
 | ib_comp | 99.99 | 0.283 | 0.28 |
 | ib_vth | 99.93 | 0.284 | 0.28 |
-| ib_rcp1 | 49.73 | 0.102 | 0.21 |
-| ib_rcp2 | 49.73 | 0.115 | 0.23 |
+| ib_rcp1 (50 nA pair, previous design) | 49.73 | 0.102 | 0.21 |
+| ib_rcp2 (50 nA pair, previous design) | 49.73 | 0.115 | 0.23 |
 
 Over the same 30 samples, settling read 3.1 to 3.5 µs, the output change from 0.4 to 0.9 V at most 0.011 % and the supply change at most 0.005 %.
 
-In the chain the loads hold the outputs at or above the voltages below, read from the load blocks with ideal sinks (build/wip/loads.sp, nominal). The lowest is ib_rcp1 at 0.53 V at ss_cold, so the 0.4 V point of the testbench covers every output.
+In the chain the loads hold the outputs at or above the voltages below, read from the load blocks with ideal sinks (build/wip/loads.sp, nominal). The translinear rows come from benches/recip_situ.sp at -40 and 125 °C on the current loop. The lowest is ib_rcp1 at 0.51 V at ss_cold, so the 0.4 V point of the testbench covers every output.
 
 | Output | tt (V) | ss_cold (V) | ff_hot (V) |
 |---|---|---|---|
 | ib_vth | 0.82 | 0.62 | 1.06 |
-| ib_rcp1 | 0.75 | 0.53 | 1.00 |
-| ib_rcp2 | 0.96 | 0.72 | 1.24 |
+| ib_rcp1 | 0.69 to 0.78 | 0.51 to 0.60 | 0.87 to 0.96 |
+| ib_rcp2 | 0.79 to 0.90 | 0.62 to 0.73 | 0.96 to 1.07 |
 | ib_opamp, ib_vi, ib_comp | 0.82 | 0.62 | 1.06 |
 
 With this block, the convert bench gives gain_ratio 0.907 to 1.033 (σ 0.043) over 8 mismatch samples at tt, and the wakeup bench gives settle_us 7.47 and 9.47 µs at tt and 5.47 and 9.47 µs at ff_hot (-40 and 125 °C) with first_code_lsb at most 0.008. These chain runs used the schematic of every block, and the bias netlist had no wire loads yet.
@@ -73,10 +69,10 @@ With this block, the convert bench gives gain_ratio 0.907 to 1.033 (σ 0.043) ov
 ## 4 Known limitations
 
 - Settling misses 3 µs at tt (3.3 µs) and at ff_hot (5.8 µs). The residual is a tail with a time constant of about 3 µs, set by the 1.2 pF of the pin and the 0.55 µS of the degenerated reference. Any step of the pin at wake-up decays only at that rate, and the switch charge and the drain-induced barrier lowering of xmf leave steps of 1 to 7 mV.
-- At ss_cold the output units sit at dr = 0.42 V, so at 0.4 V the cascode has no headroom and the output falls by 0.18 %. At the 0.53 V that the chain gives ib_rcp1 the cascode has 0.1 V.
+- At ss_cold the output units sit at dr = 0.42 V, so at 0.4 V the cascode has no headroom and the output falls by 0.18 %. At the 0.51 V that the chain gives ib_rcp1 the cascode has about 0.09 V.
 - At ff_hot the unit drain sits only 0.07 V (2 VT) above the resistor, because the drain follows the unit Vgs, which is 70 mV at ff, 125 °C. The units are not saturated there, so the 1.4 mV by which the amplifier replica shifts with vdda moves the outputs by 0.14 %, and the output change from 0.4 to 0.9 V is 0.08 %.
 - The resistors take about 21 MΩ of rppd in all.
-- A 100 nA output is one unit, while the reference and the 50 nA outputs are pairs of units in series. The single unit does not carry exactly twice the current of the pair at the same gate voltage, so the 100 nA outputs are 0.4 to 0.8 % high against the 50 nA outputs. Building them as two parallel pairs would remove the error but double their gate charge at wake-up.
+- An output is one unit, while the reference is built of pairs of units in series. The single unit does not carry exactly twice the current of the pair at the same gate voltage, so the outputs are 0.4 to 0.8 % high. Building them as two parallel pairs would remove the error but double their gate charge at wake-up.
 - The pin moves from 0.77 V at ss_cold to 0.39 V at ff_hot, so the 1 GΩ of the testbench reference moves the copies by 0.38 % across the corners.
 
 ## 5 Design failures met

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The ramp capacitor is four equal cap_cmim units of 25.73 µm × 25.73 µm (2,648 µm², about 3.97 pF) from vramp to vss. While ramp_rst is high the thick-oxide switch xrst holds vramp at 0 V. When ramp_rst falls, Ib from recip charges the capacitor. A dummy xdum with half the gate area of xrst, its source and drain both on vramp, is driven by an inverted copy of ramp_rst. It takes back the channel charge that xrst releases, and since both charges scale with vdda the residue hardly does.
+The ramp capacitor is four equal cap_cmim units of 51.57 µm × 51.57 µm (10,638 µm², about 15.9 pF) from vramp to vss, four times the previous one, because the translinear loop now delivers four times the current (doc/notes/recip.md). Its size centres the corners in the gain-trim range. While ramp_rst is high the thick-oxide switch xrst (seven units of W/L 0.3/1 in parallel) holds vramp at 0 V. When ramp_rst falls, Ib from recip charges the capacitor. A dummy xdum with half the gate area of xrst, its source and drain both on vramp, is driven by an inverted copy of ramp_rst. It takes back the channel charge that xrst releases, and since both charges scale with vdda the residue hardly does.
 
 The threshold source mirrors ib_vth 1 : 1 into vthtop, the top of the R2 string, with a self-biased low-voltage cascode. The mirror devices are W/L 2/64 µm (128 µm² each), near strong inversion, which gives a ratio sigma of 0.27 %. The cascodes share the gate of the mirror devices and are much wider, so both mirror devices run at the same Vsd. The cascodes are kept narrow (W/L 10), because their gate-drain tunnelling current follows vdda at 125 °C. One thick-oxide switch xsws feeds both mirror sources, so it adds no mismatch.
 
@@ -25,22 +25,22 @@ With en = 0 the source switch xsws opens the mirror, a thick-oxide clamp holds i
 
 ## 4 Results
 
-All figures come from benches/itc.sp, run with `signoff sim` at each corner, with an ideal 13.7 nA source into vramp, an ideal 100 nA sink on ib_vth (1 GΩ across each) and 2.9 MΩ on vthtop. The charge injection is the step on vramp at release with no ramp current. The mirror ratio is the current into vthtop over the current delivered by the sink. Its residual at 125 °C removes a line through 25 and 105 °C and is given in kelvin, because the conversion gain follows the ratio.
+All figures come from benches/itc.sp, run with `signoff sim signoff/bertemp.toml itc --corner tt,ss_cold,ff_hot --samples 0` on the circuits of this release, with an ideal 54.8 nA source into vramp, an ideal 100 nA sink on ib_vth (1 GΩ across each) and 2.9 MΩ on vthtop. The charge injection is the step on vramp at release with no ramp current. The mirror ratio is the current into vthtop over the current delivered by the sink. Its residual at 125 °C removes a line through 25 and 105 °C and is given in kelvin, because the conversion gain follows the ratio.
 
 The figures of the current design are listed below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ramp slope (mV/µs) | 3.40 | 3.10 | 3.77 |
+| ramp slope (mV/µs) | 3.42 | 3.11 | 3.79 |
 | threshold current (nA) | 100.0 | 100.2 | 99.2 |
 | mirror ratio | 0.9942 | 0.9977 | 0.9842 |
 | ib_vth (V) | 0.58 | 0.41 | 0.78 |
 | threshold current change 1.08 to 1.32 V, mirror alone (%) | 0.004 | 0.003 | 0.016 |
 | threshold current change 1.08 to 1.32 V, with 1 GΩ shunt (%) | 0.24 | 0.24 | 0.25 |
 | mirror ratio residual at 125 °C (°C) | 0.04 | 0.02 | 0.09 |
-| charge injection at release (µV) | 27 | 21 | 34 |
-| charge injection change 1.08 to 1.32 V (µV) | 5.2 | 4.6 | 5.9 |
-| reset switch and clamp leakage at 0.3 V (pA) | 1.5 | 1.5 | 9.2 |
+| charge injection at release (µV) | 48 | 38 | 60 |
+| charge injection change 1.08 to 1.32 V (µV) | 9.2 | 8.1 | 10.5 |
+| reset switch and clamp leakage at 0.3 V (pA) | 1.5 | 1.5 | 34.6 |
 
 The previous mirror (W/L 2/4 µm, gate pulled to vdda in sleep) gave the figures below on the same bench.
 
@@ -57,22 +57,24 @@ The low ratio at ff_hot (−1.6 %) is gate tunnelling of the mirror devices into
 
 ## 5 Leakage on the ramp node
 
-The table below lists the currents into vramp at ff_hot (125 °C, 1.32 V) other than Ib, against Ib = 10.6 nA. The switch figures come from benches/itc.sp with vramp held at 0.3 V and reset low, and the recip output from benches/recip.sp with ib held at 0.15 V. A positive figure flows into the node.
+The table below lists the currents into vramp at ff_hot (125 °C, 1.32 V) other than Ib, against Ib = 40.2 nA. The switch figures come from benches/itc.sp with vramp held at 0.3 V and reset low, and the recip output from benches/recip.sp with ib held at 0.15 V. A positive figure flows into the node.
 
 | Device on vramp | Leakage (pA) | Share of Ib (%) |
 |---|---|---|
 | ramp capacitor (cap_cmim, no leakage in the model) | 0 | 0 |
-| reset switch xrst | −4.2 | −0.040 |
-| charge dummy xdum | −0.02 | 0.000 |
-| sleep clamp xslp | −3.5 | −0.033 |
-| recip output, drain junction of xhv | +1.5 | +0.014 |
+| reset switch xrst | −29.5 | −0.073 |
+| charge dummy xdum | −0.09 | 0.000 |
+| sleep clamp xslp | −3.5 | −0.009 |
+| recip output, drain junction of xhv | +5.5 | +0.014 |
 | comparator input gate | not measured | |
 
-The net −6.2 pA is −0.06 % of Ib at 125 °C, worth about −0.2 °C after the trim. The comparator input was not simulated in either block bench.
+The net −27.6 pA is −0.07 % of Ib at 125 °C, worth about −0.2 °C after the trim. The comparator input was not simulated in either block bench.
 
 ## 6 Design failures
 
 **Switch leakage.** The first reset switch (W/L 0.6/0.5) leaked 25 pA at ff_hot with vramp at 0.3 V. It is now W/L 0.3/1 (4 pA), and the sleep clamp is W/L 0.3/2 (3.5 pA).
+
+**Reset switch on-resistance.** Ib flows through the closed reset switch until release, so the ramp starts at Ib·Ron, and Ron follows vdda. With the four-times larger Ib and the W/L 0.3/1 switch, the supply bench moved the count by 2.3, 3.2 and 1.7 LSB (tt, ss_cold, ff_hot) between 1.08 and 1.32 V at gain code 0, and by 2.4, 3.0 and 1.8 LSB at code 31. The switch became seven of the old units in parallel (W/L 0.3/1 each), and its leakage at ff_hot rose from 4 to 30 pA, 0.07 % of Ib against 0.04 % before. A single device of W/L 2/1 (one or two fingers) stalled the transient at release at some corners, with ngspice reporting a timestep too small on vramp, and the parallel units of the old geometry do not.
 
 **Tunnelling in the threshold cascode.** With W/L 40 cascodes the mirror alone moved 0.10 % between 1.08 and 1.32 V at ff_hot, from the gate-drain tunnelling of the cascode on vthtop. Narrowing them to W/L 10 brought this to 0.04 %.
 
@@ -80,6 +82,30 @@ The net −6.2 pA is −0.06 % of Ib at 125 °C, worth about −0.2 °C after th
 
 **Wake-up of the large mirror gate.** With the gate pulled to vdda in sleep, the 100 nA sink had to pull the larger gate down at wake-up, and the threshold current took 16 µs to settle at ff_hot. In the whole chain the comparator tripped during wake-up at 105 °C, ff, before the ramp was released. The gate is now parked at vss behind a source switch, and the W/L 2/64 µm mirror settles in 1.8 µs. W/L 3/40 µm and 2.5/44 µm settled in about 11 µs.
 
-## 7 Open issues
+## 7 Threshold current in situ
+
+benches/th_situ.sp holds the whole analog section with the ramp node at 0.125 V and gain code 0, as the model bench does, with ammeters on ib_vth and on the top of the R2 string. It splits the tap unit (the least-squares slope over taps 85 to 116) into the bias copy (ib_vth over Iref), the mirror (string current over ib_vth), the string (unit per Ru over string current) and Ru. The departure of each factor at 125 °C from the quadratic through −40, 25 and 105 °C is listed below (`signoff sim signoff/bertemp.toml th_situ --corner tt,ss_cold,ff_hot --samples 0 -j 2`, out folder build/dev/th_work/situ_base).
+
+| Factor, departure at 125 °C (%) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tap unit | −0.002 | +0.057 | +0.096 |
+| bias copy | −0.003 | +0.058 | +0.089 |
+| mirror | +0.002 | +0.000 | +0.010 |
+| string | −0.000 | −0.000 | −0.000 |
+| Ru | −0.000 | −0.000 | −0.000 |
+
+The same figures follow from the model bench's own sweep, so the tap unit has no hot-end rise beyond 0.1 %. The larger leak term of the model fit (0.88 % at ss with k = 60 K) stands for curvature, because an exponential with k of 40 K or more is close to a quadratic over −40 to 125 °C and trades against the fitted tc2. The device currents on the path at 125 °C, in percent of the string current, are listed below (same run).
+
+| Device | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| xm1 / xm2 drain junction | −0.075 / −0.075 | +0.013 / +0.013 | −0.269 / −0.269 |
+| xm2c drain junction on vthtop, to its own well n2 | +0.52 | +0.33 | +0.75 |
+| mirror gate tunnelling into ib_vth | +0.75 | +0.33 | +1.64 |
+| clamp xpd on ib_vth | +0.002 | +0.001 | +0.005 |
+| comparator input gate | +0.000 | +0.000 | −0.000 |
+
+The tap tree with its W = 4 µm pass devices draws 0.011 % through its junctions at every corner, which moves the string factor by −0.004 % (out folder build/dev/th_work/blk_w4). The mirror junctions match and cancel. The junction of xm2c returns its current to n2, so the string still carries the current of xm2. The gate tunnelling sets the low ratio at ff_hot and changes by less than 0.1 % from 105 to 125 °C.
+
+## 8 Open issues
 
 ib_vth sits at 0.41 V at ss_cold, just above the 0.4 V floor of the bias output. The dummy over-compensates (27 µV of positive pedestal at tt), because xrst became longer while the dummy kept L = 0.5 µm. Its supply term (5 µV) is well inside the allocation, so it was left.

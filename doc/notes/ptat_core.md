@@ -17,42 +17,78 @@ The xm2 branch drain feeds the mirror diode through two cascodes (xmc2, xmc3), s
 
 ## 2 Operating figures
 
-The figures below come from benches/ptat_core.sp and benches/startup.sp at each corner.
+The figures below come from benches/ptat_core.sp and benches/startup.sp on the drawn and extracted core (`signoff sim signoff/bertemp.toml ptat_core --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/dev/ptat_work/core_before` and `signoff sim signoff/ptat.toml startup` with the same options into build/dev/ptat_work/startup_before).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| vptat (mV) | 237.69 | 181.14 | 322.86 |
-| vptat/T_K (mV/K) | 0.7972 | 0.7769 | 0.8109 |
-| supply current (µA) | 0.448 | 0.317 | 0.659 |
-| vptat change, 1.08 to 1.32 V (%) | 0.021 | 0.039 | 0.040 |
-| error against proportionality at -40 °C (%) | +0.29 | -0.41 | +0.62 |
-| error against proportionality at 125 °C (%) | +0.24 | +0.59 | +0.56 |
-| sleep current (nA) | 0.0001 | 0.000002 | 0.28 |
-| vptat in sleep (mV) | 0.0001 | 0.0000 | 0.0003 |
-| settling from en (µs) | 4.29 | 4.64 | 3.36 |
+| vptat (mV) | 239.04 | 182.18 | 324.01 |
+| vptat/T_K (mV/K) | 0.8017 | 0.7814 | 0.8138 |
+| supply current (µA) | 0.653 | 0.463 | 0.959 |
+| vptat change, 1.08 to 1.32 V (%) | 0.029 | 0.058 | 0.034 |
+| error against proportionality at -40 °C (%) | +0.28 | -0.40 | +0.61 |
+| error against proportionality at 125 °C (%) | +0.22 | +0.63 | +0.33 |
+| sleep current (nA) | 0.015 | 0.013 | 0.29 |
+| vptat in sleep (mV) | 0.0000 | 0.0000 | 0.0003 |
+| settling from en (µs) | 4.37 | 4.67 | 3.89 |
 | settling after supply ramp (µs) | 0 | 0 | 0 |
 
 The proportionality error is measured by benches/ptat_core.sp with the process and supply of each corner, at -40, 25 and 125 °C, against a line through 0 K and the 25 °C point.
 
-At tt the output follows temperature as listed below (benches/ptat_core.sp).
+At tt the output follows temperature as listed below (same run).
 
 | Temperature (°C) | vptat (mV) | vptat/T_K (mV/K) |
 |---|---|---|
-| -40 | 186.42 | 0.7996 |
-| 25 | 237.69 | 0.7972 |
-| 125 | 318.16 | 0.7991 |
+| -40 | 187.45 | 0.8040 |
+| 25 | 239.04 | 0.8017 |
+| 125 | 319.90 | 0.8035 |
 
-## 3 Start-up and sleep
+## 3 Hot-end departure and junction leakage
+
+benches/ptat_situ.sp holds the core in the analog section with the ramp node at mid-ramp, sweeps temperature over the process and supply of each corner, and gives the departure of vptat from a line through 25 and 105 °C. It splits the departure into three parts: the mirror part (VT times the log of the branch current ratios), the level-shift part (the share of the reference branches that xms1 and xms2 take) and the stacked-pair part (the rest). It also reads the drain and source junction currents of every sensing, cascode and mirror device from the PSP outputs ijd and ijs. The probes need the schematic core. The figures below come from `signoff sim signoff/bertemp.toml ptat_situ --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 2`, run with the bench added to a copy of the configuration (build/dev/ptat_work/situ_3).
+
+| Departure (mV) at -40 / 125 °C | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vptat | +0.66 / +0.49 | +0.37 / +0.27 | +1.25 / +0.94 |
+| mirror part | +0.07 / +0.13 | +0.05 / +0.10 | +0.13 / +0.20 |
+| level-shift part | -0.22 / +0.11 | -0.37 / -0.04 | +0.16 / +0.38 |
+| stacked-pair part | +0.81 / +0.25 | +0.69 / +0.20 | +0.96 / +0.35 |
+| every junction, at 125 °C | 0.10 | 0.06 | 0.15 |
+| mirror cascode drains alone, at 125 °C | 0.07 | 0.03 | 0.11 |
+
+The junction figures are first-order. Each cell moves by VT times the fraction of current that the junctions add to its reference branch less the fraction they add to its wide branch. As a cross-check, the departure of the standalone extracted core (the netlist of `signoff extract signoff/ptat.toml ptat_core`, swept in ngspice in build/dev/ptat_work/dev) fell by 0.12, 0.07 and 0.16 mV at 125 °C with the junction model switched off in a copy of the kit's model cards (swjuncap = 0).
+
+The junction current of each device at 125 °C is listed below, in percent of its channel current (same run). The NMOS junctions take current from their nodes, and the PMOS junctions add current to their nodes from the mirror well.
+
+| Device | Node | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| xm2 drain | d2 | 0.014 | 0.014 | 0.014 |
+| xmc2 drain, source | dc2, d2 | 0.014, 0.008 | 0.014, 0.008 | 0.014, 0.008 |
+| xmc3 drain, source | pg, dc2 | 0.016, 0.014 | 0.014, 0.014 | 0.018, 0.014 |
+| xm8 drain | d8 | 0.039 | 0.039 | 0.038 |
+| xmc8 drain, source | dc8, d8 | 0.029, 0.022 | 0.031, 0.022 | 0.027, 0.021 |
+| xm1, xmc1, xm7, xmc7, xm9 | | under 0.001 | under 0.001 | under 0.001 |
+| xpam, xpbm, xpcm, xpdm drains | | 0.028 | 0.029 | 0.027 |
+| xpac drain | pg | 0.17 | 0.20 | 0.15 |
+| xpbc drain | dc1 | 0.40 | 0.29 | 0.51 |
+| xpcc drain | dc7 | 0.29 | 0.17 | 0.41 |
+| xpdc drain | dc8 | 0.23 | 0.15 | 0.31 |
+
+The wide NMOS devices lose under 0.04 % of their current, worth about 0.03 mV at 125 °C. The mirror cascode drains leak more, because the kit's gate-edge junction current rises steeply with reverse bias, and the four drains sit at different depths below vsw. At ff, 125 °C these are 0.25 V (pg), 0.56 V (dc8), 0.75 V (dc7) and 0.95 V (dc1), so the reference branches gain more current than the wide branches. The main mirror devices leak equally per unit and cancel.
+
+The hot-end term of the real-number model (ptat_leak, 1.04, 1.14 and 2.85 mV at 125 °C with k of 28, 45 and 34.5 K) is not a measure of leakage. The model's fit (bertemp.model.leaky_quadratic) of that cross-check gives 1.04, 1.12 and 2.85 mV with the kit's junctions and 1.11, 1.37 and 3.23 mV with every junction switched off. Its exponential takes up the hot-end curvature of the level-shift and stacked-pair parts, which a quadratic cannot follow.
+
+## 4 Start-up and sleep
 
 In sleep the supply switch xsw (thick oxide) is open, the cascode bias nodes, both cell gates and vptat are clamped to vss by thick-oxide NMOS devices, and sk is held at vdda. At wake, sk drives xsu, which pulls the mirror gate down. Once the cascode bias diode carries current, xskd discharges sk and the start-up path carries no further current. During a slow supply ramp with en tied to vdda, the coupling capacitor xskc lifts sk with the supply and the core follows the ramp.
 
-## 4 Known limitations
+## 5 Known limitations
 
-- The curvature correction depends on the threshold of the level-shift diodes, so it is exact only at tt. The error against proportionality reaches -0.41 % and +0.59 % with ss devices and +0.62 % with ff devices, against ±0.3 % at tt. The first cut had +0.97 % and +0.77 % at -40 °C with ss and ff devices.
-- Settling from en at ss_cold is 4.64 µs against the 5 µs limit. The loop rings once after the start-up kick, and the ringing grows with the size of xms1.
+- The curvature correction depends on the threshold of the level-shift diodes, so it is exact only at tt. The error against proportionality reaches -0.40 % and +0.63 % with ss devices and +0.61 % with ff devices, against ±0.3 % at tt (section 2). The first cut had +0.97 % and +0.77 % at -40 °C with ss and ff devices.
+- Settling from en at ss_cold is 4.67 µs against the 5 µs limit. The loop rings once after the start-up kick, and the ringing grows with the size of xms1.
 - The xm8 and xm2 arrays are large (107.5 µm and 53.75 µm of width at L = 1 µm), and xr1 is about 870 µm of 0.5 µm rppd.
+- Junction leakage moves vptat by 0.06 to 0.15 mV at 125 °C against the 25 to 105 °C line (section 3). Most of it comes from the drains of the mirror cascodes.
 
-## 5 Design failures met
+## 6 Design failures met
 
 **Core did not start.** The first start-up device injected current into the xm1 drain, but the cascode gates had no current either, so the cell stayed off. The start-up device now pulls the mirror gate, which feeds every branch at once.
 
@@ -70,3 +106,4 @@ In sleep the supply switch xsw (thick oxide) is open, the cascode bias nodes, bo
 
 **Start-up of 4.91 µs at ss_cold.** With the whole correction split evenly, the loop rang longer after the start-up kick. A source follower instead of the PMOS level shift removed the branch current loss but made the curvature worse (+1.53 %), and a shorter xm9 starved the xm8 cascode at ff, 125 °C. Moving most of the correction into cell 2 (xms1 W/L 0.45/5, xms2 W/L 1.6/2.5) gave 4.64 µs with +0.29 % and +0.24 % at tt.
 
+**Hot-end term taken for junction leakage.** The model fit gave vptat a hot-end term of 1.0 to 2.9 mV at 125 °C, and the junctions of the wide sensing devices xm2 and xm8 and their cascodes were suspected. The in-situ bench (section 3) showed that those devices lose under 0.04 % of their current at 125 °C and move vptat by about 0.03 mV, and that every junction of the core moves it by 0.06 to 0.15 mV, mostly through the drains of the mirror cascodes. Switching the junction model off left the fitted term in place. The departure at 125 °C is curvature of the level-shift and stacked-pair parts. Mirror cascodes of half the width (W/L 2 at L = 0.5 µm, or W/L 1 at L = 1 µm) cut the junction share by 30 to 40 % in schematic runs of benches/ptat_core.sp and the swjuncap cross-check (build/dev/ptat_work/dev), but raised the vptat change between 1.08 and 1.32 V at ss_cold from 0.056 % to 0.10 to 0.12 %. The core was left as it is.

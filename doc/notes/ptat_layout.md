@@ -38,6 +38,10 @@ The figures below come from `signoff run signoff/ptat.toml` (the clean-clone CI 
 | Extracted wiring capacitance | 878 fF in all |
 | ptat_startup_drawn, tt / ss_cold / ff_hot | 4.37 / 4.67 / 3.89 µs (limit 5 µs) |
 
+The drawn core still matches its schematic (`signoff extract signoff/ptat.toml ptat_core --to build/dev/ptat_work/extract_check`), and the start-up figures above were repeated exactly by `signoff sim signoff/ptat.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/dev/ptat_work/startup_before`.
+
+Magic extracts each finger as one device with w·0.19 µm of drain and of source area, about what the kit's formula gives the schematic. The junction leakage of the extracted core is therefore that of the schematic, and vptat departs from the 25 to 105 °C line by the same 0.49, 0.27 and 0.93 mV at 125 °C in both (doc/notes/ptat_core.md, section 3). The drains of the mirror cascodes carry most of that leakage, and the drawing does not change their area.
+
 ## 4 Design failures
 
 **Start-up of 6.0 to 7.7 µs after extraction.** The first drawing gave every source and drain stripe its own stub, 520 stubs in all, and the mirror gate pg, g1 and g2 carried 80 to 140 fF of wiring against a few fF estimated in the schematic. The loop overshot to 0.49 V at wake and rang. Strapping the stripes (202 stubs), moving the cell-2 cascodes beside the output sink and widening the track pitch from 0.5 to 0.8 µm brought it to 5.4 to 6.4 µs. Removing single nets' capacitance in the extracted netlist showed no dominant node, and a weaker kick or a faster kick release changed nothing. The loop current was then raised by shortening xr1 from 87 to 60 µm per segment (450 to 310 kΩ), which took the start-up to 3.8 to 4.2 µs and moved vptat by +0.6 % at ss_cold.

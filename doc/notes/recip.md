@@ -2,15 +2,15 @@
 
 ## 1 Design
 
-The reciprocal block forms Ib = Iref²/Ia with a four-transistor weak-inversion translinear loop of sg13_lv_pmos devices in the alternating arrangement, each with its bulk tied to its own source. The diodes A (on ia) and B (on ib_rcp2) sit on the rail top. C and D share the source node mid, which is fed by xf. The gate of xf is ib_rcp1, the drain node of C, so the loop drives mid until C carries exactly the rcp1 sink. Around the loop Vsg(A) − Vsg(C) + Vsg(D) − Vsg(B) = 0, so (Ia/4)·Ib = (Iref/2)², which gives Ib = Iref²/Ia without further scaling.
+The reciprocal block forms Ib = Iref²/Ia with a four-transistor weak-inversion translinear loop of sg13_lv_pmos devices in the alternating arrangement, each with its bulk tied to its own source. The diodes A (on ia) and B (on ib_rcp2) sit on the rail top. C and D share the source node mid, which is fed by xf. The gate of xf is ib_rcp1, the drain node of C, so the loop drives mid until C carries exactly the rcp1 sink. Around the loop Vsg(A) − Vsg(C) + Vsg(D) − Vsg(B) = 0, so (Ia/4)·Ib = Iref², with both sinks at Iref = 100 nA. Ib is 35 to 44 nA at 125 °C, four times the current of the previous loop, and the ramp capacitor of itc is four times larger to match.
 
-The loop area is set by matching. Every loop device copies its threshold mismatch into the product one for one (about 3 % per millivolt), so A and C carry 600 µm² of gate each and B and D 125 µm², all with L = 5 µm. The length is raised rather than the width, because the drain junction leakage at 125 °C grows with W. A and C are 4.8 times the width of B and D, the ratio of their currents at 125 °C, so the leakage fraction of C equals that of D and the one of A equals that of B, and the leaks cancel around the loop. At 125 °C, ff, A and B run at an inversion coefficient of about 0.05, which puts their diode Vsd at 0.11 V instead of 0.06 V.
+All four devices run at one current density at 125 °C (A is 2.4 times the width of B and C, D 0.4 times), with L = 4 µm. The drain junction of each device then leaks one share of its channel current, 0.5 to 1.1 % at 125 °C, and the leaks of A and B, and of C and D, cancel to second order in the spread of Ia. That share is set by W/I alone, so the current level and the widths set it, and L only sets the inversion coefficient (about 0.05 at 125 °C). A shorter L lowers the coefficient and the curvature it brings at −40 °C, but costs matching area.
 
-C drains through the diode xcc, and D through the cascode xcas, both gated from ib_rcp1, so C and D see nearly the same Vsd (0.16 to 0.20 V). Their junction leaks cancel only at equal Vsd, and so does their channel-length modulation. The thick-oxide cascode xhv (gate at vss) keeps the drain of xcas near 0.5 V, which holds the gate-drain voltage, and with it the gate tunnelling current of xcas, low.
+C drains through the diode xcc, and D through the cascode xcas, both gated from ib_rcp1 and sized to one density, so C and D see the same Vsd (0.13 to 0.21 V). The thick-oxide cascode xhv (gate at vss) keeps the drain of xcas near 0.5 V, which holds the gate-drain voltage, and with it the gate tunnelling current of xcas, low.
 
-A and B take their supply through a 100 kΩ rppd (20 to 30 mV). Mid is only nVT·ln(Ia/2Iref) below top, 24 mV at −40 °C, and the extra drop gives xf headroom there. xf has its own switch straight from vdda.
+With A and C at one density, mid sits at the level of top, so the feeder xf takes its headroom from the drop of a 400 kΩ rppd under top (0.10 to 0.14 V). xf has its own switch straight from vdda.
 
-The loop gates ia and ib_rcp2 carry 1.2 pF and 0.3 pF of cap_cmim to vss. Without them the gates follow top and mid up at wake-up, land above their final level, and are then discharged by the 50 to 240 nA sinks alone (16 µs at tt). With the caps they land below it and the diodes charge them up.
+The loop gates ia and ib_rcp2 carry 0.34 pF and 0.15 pF of cap_cmim to vss, 0.3 of their gate load. Without them the gates follow top and mid up at wake-up, land above their final level, and are then discharged by the sinks alone. With the caps they land below it and the diodes charge them up.
 
 ## 2 Ports
 
@@ -20,64 +20,60 @@ The ports are listed below.
 |---|---|---|
 | vdda, vss | supply | 1.08 to 1.32 V |
 | en, enb | input | enable and its complement (only enb is used) |
-| ia | input | Ia/4 sink from vi_mirror, sits at 0.70 to 1.18 V |
-| ib_rcp1 | input | Iref/2 = 50 nA sink from bias, sits at 0.55 to 1.00 V |
-| ib_rcp2 | input | Iref/2 = 50 nA sink from bias, sits at 0.69 to 1.18 V |
+| ia | input | Ia/4 sink from vi_mirror, sits at 0.63 to 1.07 V |
+| ib_rcp1 | input | Iref = 100 nA sink from bias, sits at 0.51 to 0.96 V |
+| ib_rcp2 | input | Iref = 100 nA sink from bias, sits at 0.62 to 1.07 V |
 | ib | output | Ib sourced into vramp (0 to 0.3 V) |
 
 ## 3 Power-down
 
-With en = 0 the thick-oxide switches open the supplies of top and of xf, and thick-oxide clamps pull ia, ib_rcp1 and ib_rcp2 to vss. In sleep, ib is only held off by the open supply, so the ramp node must be held by the reset switch of itc (with vramp at 0.15 V the output takes 2.2 nA back at ff_hot).
+With en = 0 the thick-oxide switches open the supplies of top and of xf, and thick-oxide clamps pull ia, ib_rcp1 and ib_rcp2 to vss. In sleep, ib is only held off by the open supply, so the ramp node must be held by the reset switch of itc (with vramp at 0.15 V the output takes 7.2 nA back at ff_hot).
 
 ## 4 Results
 
-All figures come from benches/recip.sp (ideal sinks with 1 GΩ across each, ib held at 0.15 V), run with `signoff sim` at each corner. The product error uses the currents as delivered, shunts included. The figure with the shunts removed (block alone) is the supply term of the block itself. The trimmed residual is taken at the corner's process with ideal sinks, removing a line through 25 and 105 °C. The settling time is read after a 1-2-1 average of adjacent points, because trapezoidal integration makes the current of the ideal ramp-node source alternate from step to step.
+All figures in this section come from benches/recip.sp (ideal sinks with 1 GΩ across each, ib held at 0.15 V), run with `signoff sim signoff/bertemp.toml recip --corner tt,ss_cold,ff_hot --samples 0` on the circuits of this release. The product error uses the currents as delivered, shunts included. The figure with the shunts removed (block alone) is the supply term of the block itself. The trimmed residual is taken at the corner's process with ideal sinks, removing a line through 25 and 105 °C. The settling time is read after a 1-2-1 average of adjacent points, because trapezoidal integration makes the current of the ideal ramp-node source alternate from step to step.
 
 The figures of the current design are listed below.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Ib (nA) | 14.21 | 18.15 | 10.65 |
-| product error, delivered currents (%) | 0.60 | 1.35 | −0.35 |
-| settling to 0.5 % from en (µs) | 6.30 | 5.32 | 7.15 |
-| Ib change over vramp 0 to 0.3 V (%) | −0.0025 | −0.0017 | −0.012 |
-| Ib change 1.08 to 1.32 V, block alone (%) | 0.006 | 0.004 | 0.073 |
-| Ib change 1.08 to 1.32 V, with 1 GΩ shunts (%) | 0.83 | 0.80 | 0.89 |
-| supply current (nA) | 336 | 250 | 357 |
+| Ib (nA) | 53.08 | 66.68 | 40.22 |
+| product error, delivered currents (%) | −4.41 | −5.73 | −3.75 |
+| settling to 0.5 % from en (µs) | 1.70 | 2.65 | 2.26 |
+| Ib change over vramp 0 to 0.3 V (%) | −0.0005 | −0.0004 | −0.0078 |
+| Ib change 1.08 to 1.32 V, block alone (%) | 0.0064 | 0.0012 | 0.058 |
+| Ib change 1.08 to 1.32 V, with 1 GΩ shunts (%) | 0.35 | 0.30 | 0.43 |
+| supply current (nA) | 440 | 407 | 462 |
 | sleep current (nA) | 0.011 | 0.010 | 0.47 |
-| trimmed residual at −40 °C (°C) | 0.80 | 0.85 | 0.64 |
-| trimmed residual at 125 °C (°C) | 0.55 | 0.79 | −0.91 |
+| trimmed residual at −40 °C (°C) | 1.79 | 1.81 | 1.70 |
+| trimmed residual at 125 °C (°C) | −0.02 | 0.15 | −0.81 |
 
-The previous loop (A, C W/L 60/0.5 µm, B, D W/L 12.5/0.5 µm, 50 kΩ drop, no gate caps) gave the figures below on the same bench.
+The product error is a fixed gain at each corner (the moderate inversion of the loop), which the gain trim takes out. The previous loop (A, C W/L 120/5 µm, B, D W/L 25/5 µm, 50 nA sinks, 3.97 pF ramp) gave the figures below on the same bench.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| product error, delivered currents (%) | −0.37 | −0.22 | −0.45 |
-| settling to 0.5 % from en (µs) | 0.80 | 1.47 | 0.82 |
-| trimmed residual at −40 °C (°C) | 0.16 | 0.13 | 0.44 |
-| trimmed residual at 125 °C (°C) | −0.50 | 0.09 | −3.30 |
+| product error, delivered currents (%) | 0.60 | 1.35 | −0.35 |
+| settling to 0.5 % from en (µs) | 6.30 | 5.32 | 7.15 |
+| trimmed residual at −40 °C (°C) | 0.80 | 0.85 | 0.64 |
+| trimmed residual at 125 °C (°C) | 0.55 | 0.79 | −0.91 |
 
-The loop product Ib·(Ia/4)/(ib_rcp1·ib_rcp2) over 30 mismatch samples at tt (figure loop_product, configuration build/dev/recip_mm.toml) has a sigma of 1.06 % of its mean, against 5.01 % for the previous loop.
+The block bench drives ia with an ideal PTAT current, so it cannot show what the loop does when Ia moves with the R1 corner. The residual at −40 °C is larger than before because all four devices now share one inversion coefficient, so its curvature no longer partly cancels between the pairs. The sequencer's bow correction (bertemp/bow.py) takes out the common curvature below 25 °C.
 
 ## 5 Leakage at 125 °C
 
-The bench prints the device currents other than the channel currents into each node from the operating point at the corner temperature. The table below gives them at ff_hot (125 °C, 1.32 V) for the current and the previous loop, against the signal current of the node. A positive figure flows into the node.
+The loop sits in the whole analog section in benches/recip_situ.sp, with the ramp node held at 0.125 V and ammeters on the ports. It prints the loop factor (Ia/4)·Ib/(ib_rcp1·ib_rcp2), the bias factor and their departures from a line through 25 and 105 °C, and the drain junction leak of each loop device as a share of its channel current. The table below compares the previous loop (run on commit d2f76ff) with the current one, from `signoff sim signoff/bertemp.toml recip_situ --corner tt,ss_cold,ff_hot --samples 0`.
 
-| Node | Signal (nA) | Leakage, current (pA) | Leakage, previous (pA) | Source |
-|---|---|---|---|---|
-| ia | 243 (A) | +1804 | +531 | drain junction of A, gates of A and C |
-| ib_rcp2 | 50 (B) | +373 | +107 | drain junction of B, gates of B and D |
-| ib_rcp1 | 50 (sink) | +146 | +146 | drain junction of xcc, gates of xf, xcc and xcas |
-| top | 294 (A + B) | −2229 | −693 | well junctions of A and B, supplied by the rppd |
-| mid | 59 (C + D) | −3064 | −1582 | well junctions of C and D, supplied by xf |
-| cdr | 50 (C) | +2435 | +1198 | drain junction of C |
-| out | 10.1 (D) | +169 | −73 | drain junction of D, less the one of xcas |
-| hs | 10.1 | +348 | +347 | drain junction of xcas |
-| ib | 10.1 | +1.5 | +1.5 | drain junction of xhv |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ia/4 at 125 °C (nA) | 244 | 217 | 275 |
+| previous loop, leak of A, B, C, D at 125 °C (%) | 0.93, 0.95, 5.29, 4.94 | 1.20, 1.11, 5.30, 4.29 | 0.68, 0.75, 5.03, 5.65 |
+| previous loop, loop factor departure at −40 / 125 °C (%) | +0.09 / −0.08 | −0.10 / −0.53 | +0.50 / +1.09 |
+| current loop, leak of A, B, C, D at 125 °C (%) | 0.74, 0.75, 0.89, 0.93 | 0.96, 0.88, 0.88, 0.79 | 0.54, 0.59, 0.87, 1.11 |
+| current loop, loop factor departure at −40 / 125 °C (%) | −0.88 / −0.01 | −1.13 / −0.12 | −0.50 / +0.59 |
 
-Only leaks that change the current of a loop device bend the transfer. The ia and ib_rcp2 leaks take 0.74 % from A and 0.73 % from B (0.23 % each before), and cancel. The drain junction of C takes 5.35 % from C and the one of D adds 5.04 % to Ib (2.73 % and 2.58 % before), which leaves −0.31 % (−0.15 % before) at 125 °C. The leaks into top, mid, cdr and hs are supplied by the rppd, by xf and by the output branch itself, and move no loop current. The leakage on the ramp node is given in itc.md.
+A leak moves Ib by leak(A) − leak(B) − leak(C) + leak(D). In the previous loop C ran at a fifth of the density of A, so C and D leaked about 5 % each, and their leaks cancelled only at the Ia of the block bench. In situ Ia moves by ±12 % with the R1 corner, which left −0.92 % at ss_cold and +0.55 % at ff_hot at 125 °C. In the current loop every share is under 1.2 %, and the sum is +0.03, −0.02 and +0.18 % at tt, ss_cold and ff_hot. What remains at ff_hot (+0.4 %) comes from the diodes. A and B sit at 0.11 V Vsd there, where exp(−Vds/VT) is 3 to 4 %, and the density of A is 13 % above that of B, so the two terms part by about 0.5 %.
 
-The −3.3 °C of the previous loop at ff_hot did not come from leakage. Its diodes A and B sat at only 63 mV Vsd, where the exp(−Vds/VT) term of each is 16 %. The two terms cancel only at 125 °C, where A and B run at equal density, and they part by about 1 % at 105 °C. With each diode gate driven 0.25 V above its drain by a behavioural source (a diagnostic run on the previous netlist), the residual at 125 °C fell to −0.79 °C. The longer devices of the current loop raise the diode Vsd to 0.11 V instead, which gives −0.91 °C.
+The leaks into other nodes at ff_hot (recip bench, pA, positive into the node) are 1457 into ia, 603 into ib_rcp2, 291 into ib_rcp1, −2069 into top, −1399 into mid, 670 into cdr, −806 into out, 1249 into hs and 5 into ib. Only leaks that change the current of a loop device bend the transfer, and those of xcc, xcas and xhv pass to the output or the sink unchanged. The well-to-substrate junctions are not in the kit's MOS models. The wells of xcas (out) and xhv (hs) are in the output path and are four times wider than before, for four times the current.
 
 ## 6 Design failures
 
@@ -95,12 +91,18 @@ The −3.3 °C of the previous loop at ff_hot did not come from leakage. Its dio
 
 **Unequal leak fractions.** B and D were tried at 0.33 of the width of A and C instead of 0.21, for more matching area. The leak fraction of D then exceeded that of C, and the residual at 125 °C went to −5.8 °C at tt and −9.4 °C at ff_hot.
 
-**Equal-density loop.** Sizing all four devices to one current density at 65 °C cancels the inversion-coefficient error to first order, but it puts mid level with top, so xf has no headroom. A 600 kΩ drop under top restored it at tt and ff_hot, but left a −8 % product error and no regulation at ss_cold. The loop stays with A = C and B = D.
+**Equal-density loop.** Sizing all four devices to one current density at 65 °C cancels the inversion-coefficient error to first order, but it puts mid level with top, so xf has no headroom. A 600 kΩ drop under top restored it at tt and ff_hot, but left a −8 % product error and no regulation at ss_cold. That loop then kept A = C and B = D, until the sinks went to 100 nA (below).
 
 **Wake-up of the large gates.** With the present sizes and no gate caps, ia and ib_rcp2 rose with top and mid and were then discharged by the sinks, so Ib settled in 11 to 16 µs. The gate caps bring this to 5 to 7 µs. What remains is a slow ringing of the xf loop (period about 2.5 µs). A cap on ib_rcp1, alone or with a series rppd, made it slower.
+
+**Leak balance that held only on the block bench.** The previous loop balanced 5 % drain leaks of C and D by their widths, at the Ia of the block bench. In the whole section Ia moves with the R1 corner, and the model's fit gave the translinear factor a hot-end term of −0.99 % at ss_cold and +1.94 % at ff_hot, which put 2.6 °C and −4.4 °C into the trimmed error at 125 °C (doc/accuracy.md). The sinks went to 100 nA, the four devices to one density, and the ramp capacitor up by four.
+
+**Long devices at one density.** At L = 20 µm the inversion coefficient rose to 0.5 and the loop factor departed by −2.6 % at −40 °C. At L = 5 µm, with the feeder still in triode, it was −1.5 %, and the current loop at L = 4 µm gives −0.9 %. A and B at L = 16 µm with C and D at 1.2 µm gave +2.2 % at −40 °C and +2.9 % at 125 °C, ff, because C and D lost their drain headroom.
+
+**Feeder in triode.** With A and C at one density mid sits at top, and the 100 kΩ drop left xf in triode, ib_rcp1 at 0.15 V and the bias sink out of regulation at ss_cold (−10.8 % at −40 °C). The 400 kΩ drop and xf at W/L 1/6 hold ib_rcp1 at 0.51 V or more.
 
 **Settling figure.** The bench read the last point of the transient, which alternates by ±1 % from step to step under trapezoidal integration. The settling time came out as the end of the run. Adjacent points are now averaged before the search.
 
 ## 7 Open issues
 
-The loop product sigma is 1.06 % over 30 samples at tt, just above the 1 % target. The next step is longer devices, which needs the xf ringing damped first, because wake-up already takes 5 to 7 µs against 0.8 to 1.5 µs before. The inversion coefficient of about 0.05 adds curvature at −40 °C (0.64 to 0.85 °C, against 0.13 to 0.44 °C before). The C and D leaks leave −0.31 % at 125 °C, ff. The block-alone supply term at ff_hot (0.073 %) is above the 0.02 % target. The well-to-substrate junctions of the loop wells are not in the kit's MOS models, so they are not in these figures. The wells of C, D, A and B are on mid and top, which are supplied by xf and the rppd, but the wells of xcas (out) and xhv (hs) are in the output path.
+The loop product sigma over mismatch samples has not been run on the current loop. Its gate areas (384, 160, 160 and 64 µm²) give an estimate of 1.3 % against 1.06 % before. The diode term at ff_hot (+0.4 % at 125 °C) is the largest hot-end share left in the loop. The well-to-substrate junctions of the loop wells are not in the kit's MOS models, so they are not in these figures.
