@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy
 
-from bertemp import chain, model, trim
+from bertemp import bow, chain, model, trim
 
 CHECK_TEMPS = (-40.0, 125.0)
 TRIM_VDD = 1.2
@@ -59,22 +59,29 @@ def read_terms(path):
     return terms
 
 
-def expected_code(terms, temp, vdd, gain, offset):
-    """Expected code of a conversion: offset + ramp counts + latency - 1/2."""
+def expected_code(terms, temp, vdd, gain, offset, corrected=True):
+    """Expected pin code of a conversion: offset + ramp counts + latency - 1/2.
+
+    With corrected, the code carries the sequencer's bow correction, as on a
+    release that has it.
+    """
     counts = model.ramp_ns(terms, temp, vdd, gain) * 1e-9 * chain.CLOCK_HZ
-    return offset + counts + chain.COUNT_LATENCY - 0.5
+    raw = offset + counts + chain.COUNT_LATENCY - 0.5
+    return bow.pin_mean(raw) if corrected else raw
 
 
-def trimmed_errors(terms, vdd):
+def trimmed_errors(terms, vdd, corrected=True):
     """Gain code and the errors at CHECK_TEMPS of the part trimmed at TRIM_VDD."""
     def reading(temp, gain, offset):
-        return expected_code(terms, temp, TRIM_VDD, gain, offset)
+        code = expected_code(terms, temp, TRIM_VDD, gain, offset, corrected)
+        return code if corrected else bow.pin_mean(code)
 
     try:
         result = trim.trim(reading)
-    except trim.TrimError as error:
+    except (trim.TrimError, bow.BowError) as error:
         raise ShareError(str(error)) from None
-    errors = {temp: trim.code_to_temp(expected_code(terms, temp, vdd, result.gain, result.offset)) - temp
+    errors = {temp: trim.code_to_temp(expected_code(terms, temp, vdd, result.gain, result.offset,
+                                                    corrected)) - temp
               for temp in CHECK_TEMPS}
     return result.gain, errors
 
@@ -109,7 +116,7 @@ def refitted(terms, name, degree):
     return new
 
 
-def shares(terms):
+def shares(terms, corrected=True):
     """Rows of (label, gain code, share at -40, share at 125).
 
     The hot-end share of a factor is the error with the factor as fitted less
@@ -118,30 +125,30 @@ def shares(terms):
     error with the least-squares line. Each part is trimmed anew.
     """
     vdd = terms["sup_vdd"]
-    gain, full = trimmed_errors(terms, vdd)
+    gain, full = trimmed_errors(terms, vdd, corrected)
     rows = [("trimmed error, every term", gain, full[-40.0], full[125.0])]
     for name in FACTORS:
-        gain_q, quadratic = trimmed_errors(refitted(terms, name, 2), vdd)
+        gain_q, quadratic = trimmed_errors(refitted(terms, name, 2), vdd, corrected)
         rows.append((f"{LABELS[name]}, hot end", gain_q, full[-40.0] - quadratic[-40.0],
                      full[125.0] - quadratic[125.0]))
     every = dict(terms)
     for name in FACTORS:
         every = refitted(every, name, 2)
-    gain_e, without = trimmed_errors(every, vdd)
+    gain_e, without = trimmed_errors(every, vdd, corrected)
     rows.append(("every hot end", gain_e, full[-40.0] - without[-40.0], full[125.0] - without[125.0]))
     for name in FACTORS + ("cmp",):
         quadratic_terms = refitted(terms, name, 2) if name != "cmp" else terms
-        _, quadratic = trimmed_errors(quadratic_terms, vdd)
-        gain_l, linear = trimmed_errors(refitted(terms, name, 1), vdd)
+        _, quadratic = trimmed_errors(quadratic_terms, vdd, corrected)
+        gain_l, linear = trimmed_errors(refitted(terms, name, 1), vdd, corrected)
         rows.append((f"{LABELS[name]}, curvature", gain_l, quadratic[-40.0] - linear[-40.0],
                      quadratic[125.0] - linear[125.0]))
     return rows
 
 
-def table(corners):
+def table(corners, corrected=True):
     lines = ["| Term | " + " | ".join(f"{name} share at -40 / 125 °C" for name in corners) + " |",
              "|---|" + "---|" * len(corners)]
-    results = {name: shares(terms) for name, terms in corners.items()}
+    results = {name: shares(terms, corrected) for name, terms in corners.items()}
     labels = [row[0] for row in next(iter(results.values()))]
     for index, label in enumerate(labels):
         cells = []
@@ -155,6 +162,8 @@ def table(corners):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("corners", nargs="+", metavar="CORNER=LOG")
+    parser.add_argument("--uncorrected", action="store_true",
+                        help="terms of a release without the bow correction")
     arguments = parser.parse_args(argv)
     corners = {}
     for item in arguments.corners:
@@ -163,7 +172,7 @@ def main(argv=None):
             parser.error(f"{item!r} is not CORNER=LOG")
         corners[name] = read_terms(path)
     try:
-        print(table(corners))
+        print(table(corners, not arguments.uncorrected))
     except ShareError as error:
         print(f"term_share: {error}", file=sys.stderr)
         return 1

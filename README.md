@@ -2,7 +2,7 @@
 
 Bertemp is a die-temperature sensor hard macro for power-management chips on
 IHP SG13G2. It converts the die temperature to a 10-bit code of 0.5 °C per LSB
-after a two-point trim (code = 2·T + 256), and sleeps between conversions. Two cascaded weak-inversion PTAT cells give a
+after a two-point trim (code = 2·T + 256, with a fixed bow correction below 25 °C), and sleeps between conversions. Two cascaded weak-inversion PTAT cells give a
 voltage proportional to absolute temperature, an op-amp and an rppd resistor
 turn it into a current, a translinear loop takes its reciprocal, and that
 current charges a MIM capacitor until a comparator trips at a threshold set by
@@ -33,34 +33,41 @@ models.
 
 | Row | Limit | Figure | Conditions | Source | State |
 |---|---|---|---|---|---|
-| function_typical | 0.95 to 1.05 | 1.016 | tt | extracted core | met |
-| function_corners | 0.87 to 1.16 | 0.923 to 1.094 | tt, ss_cold, ff_hot | extracted core | met |
-| function_mismatch | 0.87 to 1.16 | 0.981 to 1.090 | tt, 8 samples | extracted core | met |
-| error | ≤ 2.5 °C | 2.5 (tt), 3.5 (ss_cold), 3.0 (ff_hot) | 1.08 and 1.32 V, -40 / 25 / 125 °C | extracted core | pending |
-| error_tight (stretch) | ≤ 1.5 °C | 2.5 to 3.5 | as error | extracted core | missed |
-| resolution | ≤ 0.75 °C | 0.571 | tt, gain codes 0 to 31 | extracted core | met |
-| wakeup_settle | ≤ 20 µs | 7.5 to 15.5 | every corner, -40 and 125 °C | extracted core | met |
-| wakeup_first_code | ≤ 1 LSB | 0.000 to 0.018 | every corner, -40 and 125 °C | extracted core | met |
-| supply_sensitivity | ≤ 1 LSB | 0.70 to 0.83 | every corner, 25 °C | extracted core | met |
-| power | ≤ 30 µW | 11.78 (analog 5.84, routed sequencer 5.93) | tt | extracted core, routed sequencer with parasitics and Liberty | met |
-| powerdown_current | ≤ 200 nA | 61.9 | ff_hot | extracted core | met |
+| function_typical | 0.95 to 1.05 | 1.043 | tt | extracted core | met |
+| function_corners | 0.87 to 1.16 | 0.933 to 1.143 | tt, ss_cold, ff_hot | extracted core | met |
+| function_mismatch | 0.87 to 1.16 | 0.959 to 1.114 | tt, 8 samples | extracted core | met |
+| error | ≤ 2.5 °C | 0.5 (tt), 1.0 (ss_cold), 1.5 (ff_hot) | 1.08 and 1.32 V, -40 / 25 / 125 °C | extracted core | met |
+| error_tight (stretch) | ≤ 1.5 °C | 0.5 to 1.5 | as error | extracted core | met |
+| resolution | ≤ 0.75 °C | 0.588 | tt, gain codes 0 to 31 | extracted core | met |
+| wakeup_settle | ≤ 20 µs | 7.47 to 15.47 | every corner, -40 and 125 °C | extracted core | met |
+| wakeup_first_code | ≤ 1 LSB | 0.0008 to 0.024 | every corner, -40 and 125 °C | extracted core | met |
+| supply_sensitivity | ≤ 1 LSB | 0.457 to 0.676 | every corner, 25 °C, gain codes 0 and 31 | extracted core | met |
+| power | ≤ 30 µW | 12.69 | tt | extracted core, routed sequencer with parasitics and Liberty | met |
+| powerdown_current | ≤ 200 nA | 70.3 | ff_hot | extracted core | met |
 | opamp_phase_margin | ≥ 55° | 70.0 to 84.2 | every corner | schematic | met |
 | ptat_startup | ≤ 5 µs | 3.89 to 4.67 | every corner | extracted core | met |
 | ptat_startup_drawn (`signoff/ptat.toml`) | ≤ 5 µs | 3.89 to 4.67, DRC clean, LVS matched | every corner | extracted core | met |
-| model_agreement | ≤ 2 LSB | 0 to 1 | every corner, -40, 25 and 125 °C | model against extracted core | met |
-| error_model_mismatch (stretch) | ≤ 2.5 °C | 1.5 to 3.0 (2 of 20 samples beyond 2.5) | tt, 20 samples, 5 °C steps | model | missed |
-| logic_bench | 0 failures | 0 of 24,749 checks | once | RTL in Icarus | met |
+| model_agreement | ≤ 2 LSB | 0 to 1 | every corner, -40, 0, 25, 105 and 125 °C | model against extracted core | met |
+| error_model_mismatch (stretch) | ≤ 2.5 °C | 0.5 to 1.5 | tt, 20 samples, 5 °C steps | model | met |
+| logic_bench | 0 failures | 0 of 26,275 checks | once | RTL in Icarus | met |
 | logic_reset | 0 failures | 0 of 35,666 checks | once | RTL, and routed netlist with cell delays, in Icarus | met |
-| flow_setup_slack | ≥ 0 ns | 97.858 | slow and fast Liberty, 5 % derate | routed sequencer | met |
-| flow_hold_slack | ≥ 0 ns | 0.105 | slow and fast Liberty, 5 % derate | routed sequencer | met |
+| flow_setup_slack | ≥ 0 ns | 95.887 | slow and fast Liberty, 5 % derate | routed sequencer | met |
+| flow_hold_slack | ≥ 0 ns | 0.102 | slow and fast Liberty, 5 % derate | routed sequencer | met |
 | flow_violations | 0 | 0 | after detailed routing | routed sequencer | met |
 
-The figures come from `signoff run signoff/bertemp.toml` and
-`signoff run signoff/ptat.toml` in the clean-clone `.ci/run` of commit
-55a7cdb on 2026-12-24 (verdicts SIGNOFF OPEN and SIGNOFF PASS, all five
-planted faults caught), with reports in `build/signoff/NAME/report.json`.
-Every row that does not read the sequencer's gates printed the same figure
-as in the clean-clone runs of commits df4d6ad, 01044c1 and e2e48a4. A row marked pending is listed
+The figures come from `signoff run signoff/bertemp.toml` in the clean-clone
+`.ci/run` of commit b6ae38c on 2026-12-24 (1,907 s of wall time). That run
+failed on one item only: the error row was met while it still stood in
+`signoff/pending`, and signoff asks for such a row to be removed, which this
+release does. All four planted faults of that configuration were caught. The
+`signoff/ptat.toml` row is from the clean-clone run of commit 55a7cdb
+(SIGNOFF PASS), and the drawn core has not changed since. The error row was
+pending at 2.5 / 3.5 / 3.0 °C before (commit d2f76ff). Against d2f76ff the
+wake-up (7.5 to 15.5 µs), start-up (3.89 to 4.67 µs) and phase margin
+(70.0 to 84.2°) are unchanged, the power rose by 0.91 µW for the 100 nA
+translinear sinks, the power-down current by 8.4 nA and the gain spread of
+function_corners widened from 0.923 to 1.094 to 0.933 to 1.143.
+A row marked pending is listed
 with its reason in `signoff/pending`, which CI prints. The mismatch
 contributors, the trimmed residual by block and the noise estimate are in
 `doc/accuracy.md`, the corner crossings in `doc/corner_crossings.md`.

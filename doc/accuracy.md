@@ -51,17 +51,36 @@ The model bench fits each factor of the ramp time (V_PTAT, the V-to-I gain, the 
 
 The hot end of the translinear product carries +2.56 °C at 125 °C at ss_cold and −4.39 °C at ff_hot. It is a node condition of the whole chain, and the block bench does not reproduce it. benches/recip_situ.sp holds the whole analog section at a mid-ramp state and prints the drain junction leak of each loop device as a share of its channel current. At 125 °C the devices C and D leaked 4.3 to 5.7 % each (doc/notes/recip.md, section 5). Their leaks cancelled only at the Ia of the block bench, and in situ Ia moves by ±12 % with the R1 corner, so the loop factor departed from its 25 to 105 °C line by −0.53 % at ss_cold and +1.09 % at ff_hot at 125 °C. The other hot-end terms are small. benches/vi_situ.sp, benches/th_situ.sp and benches/ptat_situ.sp show no junction leak above 0.15 % in vi_mirror, the threshold path or the PTAT core (doc/notes/vi_mirror.md, itc.md and ptat_core.md), and their fitted hot-end terms stand in for curvature. At tt the error at −40 °C is curvature of V_PTAT and of the threshold unit, +1.7 °C each.
 
-The reciprocal loop was rebuilt at one current density with 100 nA sinks, each drain leak under 1.2 % (doc/notes/recip.md). What remains is a bow common to every corner, +2.4 to +2.7 °C at −40 °C before the bow correction. The sequencer subtracts round(1.3e-4·(306 − c)·(466 − c)) from every code c below 306 (bertemp/bow.py), which is 5 codes at −40 °C. Codes from 306 up are not corrected, because the corners part above 105 °C.
+The reciprocal loop was rebuilt at one current density with 100 nA sinks, each drain leak under 1.2 % (doc/notes/recip.md). The same analysis on the circuits of this release, with the model bench of the clean-clone `.ci/run` named in section 2 of the README (and the bow correction below in the trimmed codes), gives the table below.
 
-The error row stays pending. The attempts so far, each from `signoff run signoff/bertemp.toml`, are listed below with the worst trimmed error at tt, ss_cold and ff_hot.
+| Term | tt share at -40 / 125 °C | ss_cold share at -40 / 125 °C | ff_hot share at -40 / 125 °C |
+|---|---|---|---|
+| trimmed error, every term | -0.22 / +0.47 (code 13) | +0.01 / -0.38 (code 4) | -0.64 / -1.15 (code 25) |
+| V_PTAT, hot end | -0.13 / +0.26 (code 13) | -0.09 / +0.13 (code 4) | -0.29 / +0.52 (code 25) |
+| V-to-I gain, hot end | -0.04 / +0.10 (code 13) | -0.02 / +0.06 (code 4) | -0.06 / +0.17 (code 25) |
+| translinear product, hot end | +0.25 / -0.58 (code 13) | +1.19 / -1.68 (code 5) | +1.24 / -2.46 (code 26) |
+| threshold unit, hot end | -0.02 / +0.06 (code 13) | -0.08 / +0.18 (code 4) | -0.02 / +0.23 (code 25) |
+| every hot end | +0.06 / -0.16 (code 13) | +1.01 / -1.31 (code 5) | +0.86 / -1.52 (code 26) |
+| V_PTAT, curvature | +0.54 / +0.53 (code 13) | +1.19 / -0.63 (code 5) | +1.87 / +0.37 (code 26) |
+| V-to-I gain, curvature | -1.54 / +0.10 (code 12) | -0.84 / -1.09 (code 4) | -0.21 / -0.37 (code 25) |
+| translinear product, curvature | +1.63 / +0.33 (code 14) | +2.39 / +1.22 (code 6) | -0.46 / -0.75 (code 26) |
+| threshold unit, curvature | +1.65 / +0.36 (code 14) | +1.30 / -0.25 (code 5) | +2.07 / +1.08 (code 26) |
+| comparator kick and delay, curvature | -0.03 / -0.01 (code 13) | +0.04 / +0.08 (code 4) | -0.15 / -0.17 (code 25) |
+
+With the sequencer's correction the model reads −0.22 / +0.47, +0.01 / −0.38 and −0.64 / −1.15 °C at −40 / 125 °C. The translinear product now carries a cold-side curvature from its common inversion coefficient (−0.9 to −1.1 % at −40 °C in situ), and its least-squares quadratic no longer separates that curvature from the hot end, so its two shares trade against each other. Its in-situ departure at 125 °C is −0.01, −0.12 and +0.59 % (doc/notes/recip.md, section 5). The table for commit d2f76ff above was made with `--uncorrected`, because that release had no bow correction.
+
+Before the correction, what remained was a bow common to every corner, +2.4 to +2.7 °C at −40 °C (model bench on the loop of this release). The sequencer subtracts round(1.3e-4·(306 − c)·(466 − c)) from every code c below 306 (bertemp/bow.py), which is 5 codes at −40 °C. Codes from 306 up are not corrected, because the corners part above 105 °C.
+
+The attempts on the error row, each from `signoff run signoff/bertemp.toml`, are listed below with the worst trimmed error at tt, ss_cold and ff_hot.
 
 | Attempt | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | First whole chain, schematic core | 2.5 °C | 3.5 °C | 6.5 °C |
 | Translinear devices at L = 5 µm, matched bias, drawn core with xr1 at 310 kΩ and xm9 at l = 30 µm | 5.5 °C | 8.5 °C | 2.0 to 2.5 °C |
-| The same with xm9 at l = 20 µm | 2.5 °C | 3.5 °C | 3.0 °C |
+| The same with xm9 at l = 20 µm (commit d2f76ff) | 2.5 °C | 3.5 °C | 3.0 °C |
+| Loop at one density with 100 nA sinks, bow correction, thick-oxide sink cascodes, wider tap tree and reset switch | 0.5 °C | 1.0 °C | 1.5 °C |
 
-Every corner reads 2.0 to 2.5 °C high at -40 °C, where the PTAT core's curvature and the reciprocal block's residual add (section 2 gives about 1 to 2 °C and 0.6 to 0.9 °C), and the single final reading adds up to a quarter of a degree of quantisation. With ss and ff devices the 125 °C reading is 2.5 to 3.5 °C off as well.
+The last row is met with 40 % margin at every corner and both supplies, and the stretch row (1.5 °C) is met at its limit at ff_hot, 1.32 V, 125 °C. The readings at −40, 25 and 125 °C are −0.5 / −0.5 / +0.5 and 0 / 0 / +0.5 °C at tt (1.08 and 1.32 V), +0.5 / 0 / 0 and +1.0 / +0.5 / +0.5 °C at ss_cold, and −0.5 / 0 / −1.0 and −0.5 / +0.5 / −1.5 °C at ff_hot, in steps of one LSB (0.5 °C). Before the bow correction an error bench run of the new loop, with the thin-oxide sink cascodes and the narrow reset switch, read up to +2.0 °C at −40 °C and 1.32 V.
 
 The real-number model's trimmed sweep in 5 °C steps (`doc/model_sweep.csv`, from `make model-sweep` on commit 1542029 and again, byte for byte, on 55a7cdb, the model fitted at each corner) shows the shape of the error between the three transistor readings. At tt and ss_cold it is a convex bow, +2.5 °C at -40 °C, -0.5 to -1.5 °C between 50 and 95 °C and +1.5 to +3.0 °C at 125 °C. A residual a·(T − 25)·(T − 105) with a = 2.7e-4 per kelvin fits the tt bow below 110 °C, which is a relative curvature of about 9e-7 per K² in the raw count. Taken from the model's fitted terms at tt (model bench of the run named in section 2 of the README), as the second-order coefficient of a parabola through the logarithm of each factor from -40 to 105 °C, the threshold unit carries 5.2e-7 per K², V_PTAT over absolute temperature 3.4e-7, the V-to-I gain -2.2e-7 and the reciprocal of the translinear product -0.3e-7, 6.1e-7 in all. The bow's coefficient is read from codes in 0.5 °C steps, so the two figures agree only to about a third. Above 110 °C the leakage terms take over, upward with ss devices and downward with ff devices (-3.0 °C at 125 °C).
 
@@ -84,3 +103,16 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 | One conversion (LSB rms) | 0.67 | 0.86 |
 
 The figures come from `signoff sim signoff/bertemp.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the circuits of this release. At ss_cold the bench found no balance point of the first stage within 50 mV of the threshold and stopped, so that corner has no figure. An earlier run of the same bench, before the last PTAT change, gave 0.64 LSB from the current at ss_cold, with a comparator term that was not credible (a first-stage gain of 6,100 against 54 at tt). One conversion thus carries about 0.35 to 0.45 °C rms. Averaged over 16 conversions, each trim reading carries a quarter of that, about 0.1 °C rms, which moves the trimmed line by up to 0.3 °C (3 sigma) at -40 °C. The single readings after trim carry the full 0.35 to 0.45 °C rms on top of the figures of the error row.
+
+## 5 Gain-trim reach
+
+The gain code that the trim picks for the nominal part of each corner, and the spread of the code over mismatch, are listed below. The corner codes come from the error bench, and the spread from the 20 fixed-seed mismatch samples of the model at tt (bench model_mismatch, which fits the model to each sample's block benches and trims it). Both are from the clean-clone `.ci/run` named in section 2 of the README. The spread is taken as the same at every corner.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nominal gain code | 13 | 4 | 25 |
+| sigma of the code over mismatch (20 samples at tt) | 1.38 | 1.38 | 1.38 |
+| code minus 3 sigma / plus 3 sigma | 8.9 / 17.1 | −0.1 / 8.1 | 20.9 / 29.1 |
+
+The 20 samples at tt picked codes 10 to 16 (mean 12.7). The ramp capacitor was sized for tt at 14 and the corners at 5 and 26, but the release picks one code lower at every corner, so the ss_cold part at three sigma of slope mismatch reaches −0.1, just outside the reach, while ff_hot keeps 1.9 codes of room. The aim of three sigma inside the reach at every corner is therefore missed by 0.1 code at ss_cold. One percent less capacitance would move every code up by one (ss_cold 5, ff_hot 26) and meet it at both ends, which has not been run. The codes span 21 codes across the corners, so the reach of 32 codes leaves 11 for mismatch, about eight sigma.
+

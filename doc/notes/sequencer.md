@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The sequencer counts with one 13-bit counter. It is cleared on entering WAKE and times the wake, is preloaded with the signed offset at the end of WAKE, and then counts the ramp until the trip or the time-out. The time-out falls when the counter reaches offset + 2047, so the offset pin, which is static, is read again while counting. The code is the clamped counter while done is high, and done is decoded from the state.
+The sequencer counts with one 13-bit counter. It is cleared on entering WAKE and times the wake, is preloaded with the signed offset at the end of WAKE, and then counts the ramp until the trip or the time-out. The time-out falls when the counter reaches offset + 2047, so the offset pin, which is static, is read again while counting. The code is the clamped counter while done is high, less the bow correction below code 306 (bertemp/bow.py, thresholds generated into `rtl/bertemp_pkg.sv`), and done is decoded from the state. The correction is a sum of six comparisons of the clamped count against fixed thresholds, whose input is forced to zero until done. It still raised the routed sequencer's power while counting from 5.93 to 6.68 µW (logic 1.11 to 1.72 µW, flip-flops 3.86 to 4.01 µW, power bench of the clean-clone `.ci/run` of commit b6ae38c), and the setup slack went from 97.9 to 95.9 ns. The logic testbench checks every raw code from 0 to 1023 against the formula of the correction and that the code rises with every count.
 
 Every flip-flop but the first stage of the start synchroniser runs on a gated clock from the kit's latch-based clock gate (sg13g2_lgcp_1, through `rtl/bertemp_clock_gate.sv`). The table below gives the gates and when each one opens.
 
