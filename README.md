@@ -58,15 +58,18 @@ models.
 The figures come from `signoff run signoff/bertemp.toml` in the clean-clone
 `.ci/run` of commit b6ae38c on 2026-12-24 (1,907 s of wall time). That run
 failed on one item only: the error row was met while it still stood in
-`signoff/pending`, and signoff asks for such a row to be removed, which this
-release does. All four planted faults of that configuration were caught. The
-`signoff/ptat.toml` row is from the clean-clone run of commit 55a7cdb
-(SIGNOFF PASS), and the drawn core has not changed since. The error row was
+`signoff/pending`, and signoff asks for such a row to be removed. The
+clean-clone `.ci/run` of commit 40f55a6, which removed it, printed every row
+with the same figure, with SIGNOFF PASS for `signoff/bertemp.toml` (all four
+planted faults caught) and for `signoff/ptat.toml` (DRC clean, LVS matched,
+its planted fault caught), in 2,390 s of wall time. The error row was
 pending at 2.5 / 3.5 / 3.0 °C before (commit d2f76ff). Against d2f76ff the
 wake-up (7.5 to 15.5 µs), start-up (3.89 to 4.67 µs) and phase margin
-(70.0 to 84.2°) are unchanged, the power rose by 0.91 µW for the 100 nA
-translinear sinks, the power-down current by 8.4 nA and the gain spread of
-function_corners widened from 0.923 to 1.094 to 0.933 to 1.143.
+(70.0 to 84.2°) are unchanged. The power rose by 0.91 µW (0.17 µW in the
+analog section for the 100 nA translinear sinks, 0.75 µW in the sequencer
+for the comparators of the bow correction), the power-down current by
+8.4 nA, and the gain spread of function_corners widened from 0.923 to 1.094
+to 0.933 to 1.143.
 A row marked pending is listed
 with its reason in `signoff/pending`, which CI prints. The mismatch
 contributors, the trimmed residual by block and the noise estimate are in
