@@ -7,9 +7,16 @@ Bertemp whole-chain conversion
 .include circuits/bertemp_analog.sp
 .model bertemp_seq d_cosim simulation="$ROOT/build/cosim/bertemp_seq.so"
 
-.param gain_code=15 offset_code=0
+* At the typical supply the clock comes through its pin. At the supply
+* corners, and in the benches that convert many times (bertemp/chain.py sets
+* pin_clock to 0), it is a logic signal, which runs six times faster.
+.param gain_code=15 offset_code=0 pin_clock={vdd == 1.2}
 .include benches/macro_pins.inc
+.if (pin_clock == 1)
+.include benches/clock_pin.inc
+.else
 .include benches/clock_logic.inc
+.endif
 
 .control
 set num_threads=1

@@ -28,6 +28,9 @@ COSIM = {
     "wake1600": ROOT / "build" / "cosim" / "bertemp_seq_wake1600.so",
 }
 
+# pin_clock of the convert deck: the clock through its pin, or a logic signal
+CLOCKS = {"logic": 0, "pin": 1}
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -134,12 +137,15 @@ def deck_from(template, header, netlist, temp, vdd, params):
     return "\n".join(out) + "\n"
 
 
-def conversion_deck(header, netlist, temp, vdd, gain, offset, cosim="normal"):
+def conversion_deck(header, netlist, temp, vdd, gain, offset, cosim="normal", clock="logic"):
     """Text of the convert deck at one temperature, supply and pin setting."""
     if cosim not in COSIM:
         raise ChainError(f"no sequencer build {cosim!r}")
+    if clock not in CLOCKS:
+        raise ChainError(f"no clock {clock!r}")
     text = deck_from(CONVERT_DECK, header, netlist, temp, vdd,
-                     {"gain_code": int(gain), "offset_code": int(offset)})
+                     {"gain_code": int(gain), "offset_code": int(offset),
+                      "pin_clock": CLOCKS[clock]})
     normal = str(COSIM["normal"])
     if normal not in text:
         raise ChainError(f"{CONVERT_DECK} does not load {normal}")

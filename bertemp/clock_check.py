@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """One conversion with each clock at a corner, and the shift between them.
 
-The whole-chain benches of CI feed the clock as a logic signal. This bench
+Most whole-chain benches of CI feed the clock as a logic signal. This bench
 converts once so and once with the clock driven through 500 ohm with 2 ns
 edges (benches/clock_pin.inc), at gain code 15 and a zero offset.
 """
@@ -12,18 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 from bertemp import chain
 
-LOGIC_CLOCK = ".include benches/clock_logic.inc"
-PIN_CLOCK = ".include benches/clock_pin.inc"
-
 
 def convert(corner, clock):
     text = chain.conversion_deck(corner["header"], corner["netlist"], corner["temp"],
-                                 corner["vdd"], 15, 0)
-    logic = f".include {chain.ROOT / 'benches' / 'clock_logic.inc'}"
-    if logic not in text:
-        raise chain.ChainError(f"{chain.CONVERT_DECK} does not include {LOGIC_CLOCK.split()[1]}")
-    if clock == "pin":
-        text = text.replace(logic, f".include {chain.ROOT / 'benches' / 'clock_pin.inc'}")
+                                 corner["vdd"], 15, 0, clock=clock)
     output = chain.run_deck(text, corner["folder"] / clock, "convert", minutes=60)
     values = chain.figures(output, ["code", "t_ramp_us"])
     return int(values["code"]), values["t_ramp_us"]

@@ -33,20 +33,22 @@ xcsp   iref  enb   cx    vdda sg13_lv_pmos w=0.3u l=0.13u
 * own current and the pin only sets the level. In sleep xmf becomes the
 * reference diode and g is tied to dr, so the pin current keeps the reference
 * at its active operating point and the gate line never recharges at wake.
-* xuf is a unit 1.12 times wider than the reference units. The extra current
+* xuf is a unit 1.15 times wider than the reference units. The extra current
 * offsets the drain-induced barrier lowering of xmf between its diode and
-* follower states, so the pin moves by less than 2 mV at wake.
+* follower states, so the pin moves by 2 mV or less at wake.
 xmf    fd    iref  g     vss  sg13_lv_nmos w=2u   l=20u
 xfd    fd    enb   vdda  vdda sg13_hv_pmos w=1u   l=0.45u
 xfsn   iref  enb   fd    vss  sg13_lv_nmos w=0.3u l=0.13u
 xfsp   iref  en    fd    vdda sg13_lv_pmos w=0.3u l=1u
-xuf    g     g     sf    vss  sg13_lv_nmos w=6.7u l=12u
+xuf    g     g     sf    vss  sg13_lv_nmos w=6.9u l=12u   $ 1.15 x unit, sleep and wake pin levels agree
 xrf    sf    wf    vss        rppd w=0.5u l=2576u b=0
 xwf    wf    en    vss   vss  sg13_hv_nmos w=10u  l=0.45u
 xsg    g     enb   dr    vss  sg13_lv_nmos w=0.3u l=0.13u
 * The output units give up their channel charge when they start to conduct
 * and lift g by about 25 mV. The falling enb takes a similar charge back.
-xqk    g     enb   cap_cmim w=5u l=5u
+* Both must land together. An upward step of g outlasts a downward one,
+* because only xuf pulls g down.
+xqk    g     enb   cap_cmim w=4.5u l=4.5u                         $ 30 fF, the units' charge with y kicked
 
 * ---------------------------------------------------------------------------
 * Amplifier supply and loads
@@ -59,6 +61,13 @@ xqk    g     enb   cap_cmim w=5u l=5u
 * on every output drain.
 xsy    ty    enb   vdda  vdda sg13_hv_pmos w=1u   l=0.45u
 xry    ty    y     vss        rppd w=0.5u l=2885u b=0
+* Wake-up of the amplifiers
+* Charging y through xry alone took 0.15 to 0.3 us, and the units then
+* conducted well after xqk had pulled g down. The rising en lifts y by about
+* 0.4 V, so the cascode gates rise with the enable edge. xky holds y and the
+* capacitor at vss in sleep.
+xqy    y     en    cap_cmim w=11.5u l=11.5u                      $ 0.2 pF, near the amplifiers' own load on y
+xky    y     enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u         $ thick oxide, off in use
 xar    nk    dr    y     y    sg13_lv_pmos w=2u   l=2u
 xnr    nk    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
 
@@ -103,6 +112,11 @@ xc4    ib_vth g4   d4    vss  sg13_lv_nmos w=2u   l=2u
 xa4    g4    d4    y     y    sg13_lv_pmos w=2u   l=2u
 xl4    g4    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
 xk4    g4    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
+* The itc and recip blocks park their gates low in sleep. xp4 to xp6 then
+* short the cascode, so the pin settles at the unit's source level and no
+* current flows. Parked at vss, each cascode drew 22 nA of the pin current
+* at ff, 125 C, and the reference slept 43 mV low.
+xp4    ib_vth enb   d4    vss  sg13_hv_nmos w=0.3u l=0.45u   $ thick oxide, off in use
 
 * ---------------------------------------------------------------------------
 * Outputs, 100 nA, translinear loop
@@ -115,6 +129,7 @@ xc5    ib_rcp1 g5  d5    vss  sg13_lv_nmos w=2u   l=2u
 xa5    g5    d5    y     y    sg13_lv_pmos w=2u   l=2u
 xl5    g5    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
 xk5    g5    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
+xp5    ib_rcp1 enb   d5    vss  sg13_hv_nmos w=0.3u l=0.45u   $ thick oxide, off in use
 
 xo6    d6    g     s6    vss  sg13_lv_nmos w=6u   l=12u
 xr6    s6    w6    vss        rppd w=0.5u l=2885u b=0
@@ -124,6 +139,7 @@ xc6    ib_rcp2 g6  d6    vss  sg13_lv_nmos w=2u   l=2u
 xa6    g6    d6    y     y    sg13_lv_pmos w=2u   l=2u
 xl6    g6    nk    vss   vss  sg13_lv_nmos w=0.3u l=10u
 xk6    g6    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
+xp6    ib_rcp2 enb   d6    vss  sg13_hv_nmos w=0.3u l=0.45u   $ thick oxide, off in use
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -40,8 +40,9 @@ xslp     vramp  enb       vss    vss   sg13_hv_nmos w=0.3u l=2u       $ 3.5 pA a
 * so the mirror devices run at equal Vsd (0.1 to 0.2 V) on both sides. The
 * cascodes are kept narrow because their gate-drain tunnelling current
 * follows vdda at 125 C.
-* One switch feeds both mirror sources, so it adds no mismatch. The gate is
-* parked at vss in sleep. At wake-up the diode then charges its 0.5 pF gate
+* One switch feeds both mirror sources, so it adds no mismatch. In sleep the
+* bias block parks the gate at its unit source level, 0.13 to 0.16 V. At
+* wake-up the diode then charges its 0.5 pF gate
 * up from below with a large current, instead of the 100 nA sink pulling it
 * down from vdda (16 us at ff_hot).
 xsws     vsrc    enb     vdda  vdda  sg13_hv_pmos w=4u l=0.45u         $ 0.3 mV at 200 nA
@@ -49,9 +50,6 @@ xm1      n1      ib_vth  vsrc  vdda  sg13_lv_pmos w=2u  l=64u          $ 128 um^
 xm1c     ib_vth  ib_vth  n1    n1    sg13_lv_pmos w=10u l=1u ng=2      $ W/L 10, 20 x the mirror
 xm2      n2      ib_vth  vsrc  vdda  sg13_lv_pmos w=2u  l=64u
 xm2c     vthtop  ib_vth  n2    n2    sg13_lv_pmos w=10u l=1u ng=2
-
-* sleep clamp of the mirror gate
-xpd      ib_vth  enb     vss   vss   sg13_hv_nmos w=0.3u l=1u
 
 * ----------------------------------------------------------------------------
 * Wire loads

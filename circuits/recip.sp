@@ -30,8 +30,11 @@ xd       out      ib_rcp2  mid  mid   sg13_lv_pmos w=16u l=4u ng=8    $ 0.4 x B,
 * diode node loads
 * The loop gates rise with top and mid at wake-up. These caps hold ia and
 * ib_rcp2 below their final level, so the diodes charge them up quickly
-* instead of the sinks discharging them slowly.
-xcia     ia       vss  cap_cmim w=15u l=15u                            $ 0.34 pF, 0.3 of the gate load
+* instead of the sinks discharging them slowly. The cap on ia is sized
+* against the op-amp's start at ss and -40 C. Smaller, it let ia climb to
+* top minus 0.15 V before the Ia/4 sink started, and larger, it slowed the
+* loop's own settling.
+xcia     ia       vss  cap_cmim w=24u l=24u                            $ 0.87 pF, 0.75 of the gate load
 xcrcp2   ib_rcp2  vss  cap_cmim w=10u l=10u                            $ 0.15 pF
 
 * ----------------------------------------------------------------------------
@@ -50,15 +53,17 @@ xhv      ib       vss      hs   hs    sg13_hv_pmos w=8u    l=1u ng=2     $ thick
 * ----------------------------------------------------------------------------
 * Sleep clamps
 * ----------------------------------------------------------------------------
-* Gates are parked at vss, so the diodes pull them up hard at wake-up.
-xclia    ia       enb  vss  vss   sg13_hv_nmos w=0.3u l=1u
-xclr1    ib_rcp1  enb  vss  vss   sg13_hv_nmos w=0.3u l=1u
-xclr2    ib_rcp2  enb  vss  vss   sg13_hv_nmos w=0.3u l=1u
-* The loop's rails are parked too. Left floating after the switches open,
-* they stalled the transient at power-down after a conversion at 125 C.
-xcltop   top      enb  vss  vss   sg13_hv_nmos w=0.3u l=1u
-xclmid   mid      enb  vss  vss   sg13_hv_nmos w=0.3u l=1u
-xcltopf  topf     enb  vss  vss   sg13_hv_nmos w=0.3u l=1u
+* Every loop node is parked on ib_rcp1, which bias holds at its unit source
+* level (0.13 to 0.16 V). No loop device then has a drain-source voltage, so
+* nothing leaks from the pin, and the gates still sit low, so the diodes pull
+* them up hard at wake-up. ia is parked here alone.
+xclia    ia       enb  ib_rcp1  vss   sg13_hv_nmos w=0.3u l=1u
+xclr2    ib_rcp2  enb  ib_rcp1  vss   sg13_hv_nmos w=0.3u l=1u
+* The rails are parked too. Left floating after the switches open, they
+* stalled the transient at power-down after a conversion at 125 C.
+xcltop   top      enb  ib_rcp1  vss   sg13_hv_nmos w=0.3u l=1u
+xclmid   mid      enb  ib_rcp1  vss   sg13_hv_nmos w=0.3u l=1u
+xcltopf  topf     enb  ib_rcp1  vss   sg13_hv_nmos w=0.3u l=1u
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -80,14 +80,13 @@ xmsoutb sinkb  sinkin vss   vss sg13_lv_nmos w=1u l=16u
 * power-down
 * ==================================================================
 * Thick-oxide switches: they leak picoamperes where a thin-oxide device at
-* ff and 125 C leaks nanoamperes into sinkin and ia.
+* ff and 125 C leaks nanoamperes into sinkin. The reciprocal block parks ia.
 xswbin  ib_vi  en    vdda  vdda sg13_hv_pmos w=0.5u l=0.45u
 xswvbc  vbc    en    vdda  vdda sg13_hv_pmos w=0.5u l=0.45u
 xswcs   vcsw   enb   vdda  vdda sg13_hv_pmos w=1u   l=0.45u
 xswbcn  vbcsw  en    vss   vss  sg13_hv_nmos w=1u   l=0.45u
 xswvbn  vbn    enb   vss   vss  sg13_hv_nmos w=0.5u l=0.45u
 xswsin  sinkin enb   vss   vss  sg13_hv_nmos w=0.5u l=0.45u
-xswia   ia     enb   vss   vss  sg13_hv_nmos w=0.5u l=0.45u
 
 * ==================================================================
 * estimated wire loads

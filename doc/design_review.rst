@@ -55,9 +55,14 @@ is not met yet stands in ``signoff/pending`` with its best figure.
        exponential law by IC·n·VT, which follows Ia, so the code bends and
        reads 0.8 to 2.4 °C high at -40 °C after trim.
      - Serious
-     - Every loop device at IC ≤ 0.01 at its largest current, reached by
-       running the loop at Ia/4 and Iref/2 rather than by wider devices.
-     - ``error``, the reciprocal's own bench (``benches/recip.sp``)
+     - The loop runs at Ia/4 with 100 nA sinks, every device at one current
+       density, at an inversion coefficient of about 0.05 at 125 °C
+       (L = 4 µm). The loop factor then departs by -0.9 to -1.1 % at
+       -40 °C in situ, a curvature common to every corner, which the
+       sequencer's bow correction takes out (case V1). The plan's
+       IC ≤ 0.01 would have needed L below 1 µm and given up matching area.
+     - ``error``, the reciprocal's own bench (``benches/recip.sp``) and
+       ``benches/recip_situ.sp``
    * - R6
      - The error budget summed to 2.52 °C and was judged at the wrong end.
        Reading the slope at g = 31 with a formula written for g = 15 would
@@ -218,17 +223,21 @@ who had no part in it, and its cases are T5 to T7.
        netlist since case U1).
      - ``power``
    * - T5
-     - In sleep the reciprocal block parks ib_rcp1 and ib_rcp2 at vss, so
-       the 50 nA cascodes pass 27.5 nA of the pin current at ff, 125 °C
-       (figures of the 50 nA sinks, before they became 100 nA units). The
-       pin sleeps 56 mV below its active level, and the chain's wake-up at
-       ff_hot, 125 °C takes 13.5 µs instead of about 9.5 µs.
+     - In sleep the reciprocal block parked ib_rcp1 and ib_rcp2 at vss, and
+       the itc block parked ib_vth there. Each of the three output cascodes
+       then passed 22 nA of the pin current at ff, 125 °C through the unit
+       source holders, so the reference slept 72 mV low and recovered at wake
+       with its own 3 µs time constant. Wake-up took 15.47 µs at 125 °C at
+       tt, ss and ff.
      - Serious
-     - Hold ib_rcp1 and ib_rcp2 at vdda in sleep, or drop the source holders
-       of the 50 nA units. Not applied: the wake-up meets its row at every
-       corner against 20 µs, with 13.5 µs at ff_hot and 125 °C and 15.5 µs
-       at worst (ss_cold, -40 °C).
-     - ``wakeup_settle``
+     - In sleep xp4 to xp6 short the three cascodes, the reciprocal block
+       parks every loop node on ib_rcp1 instead of vss, and neither itc nor
+       vi_mirror clamps its end of those nets. The pins then sit at the unit
+       source level (0.13 to 0.16 V), no loop or cascode device has a
+       drain-source voltage, and the reference sleeps within 2.2 mV of its
+       active level at ff, 125 °C.
+     - ``wakeup_settle``, ``powerdown_current``, in the clean-clone
+       ``.ci/run`` named in section 2 of the README
    * - T6
      - The bias units run 2 VT above their resistors at ff, 125 °C, and the
        amplifier current follows vdda through 1.5 MΩ. The gain factor then
@@ -360,4 +369,29 @@ section 2 of the README.
        switch (doc/notes/itc.md). The supply bench converts at gain codes 0
        and 31 and reports the worse.
      - ``supply_sensitivity``
+
+The rows of the wake-up and clock review below are closed by the same run.
+
+.. list-table:: Wake-up and clock
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The specification's bench supplies the 8 MHz clock through a real
+       source impedance, but every whole-chain bench fed it to the sequencer
+       as a logic signal. A kit-cell clock input through 500 Ω with 2 ns edges
+       makes a conversion about six times slower, so no row saw it.
+     - Minor
+     - The convert bench takes the clock through its pin
+       (``benches/clock_pin.inc``) at the typical supply, which covers
+       function_typical and the eight mismatch samples of
+       function_mismatch. The benches that convert many times keep the logic
+       clock, and ``signoff/pending`` lists them with the figures of
+       ``make clock-check``, which converts with both clocks at every corner.
+     - ``function_typical``, ``function_mismatch``, ``make clock-check``
 

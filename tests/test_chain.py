@@ -33,9 +33,16 @@ def test_conversion_deck_sets_pins_and_corner():
     lines = deck.splitlines()
     assert lines[0] == chain.CONVERT_DECK.read_text().splitlines()[0]
     assert ".temp -40" in lines and ".param vdd=1.08" in lines
-    assert ".param gain_code=31 offset_code=-512" in lines
+    assert ".param gain_code=31 offset_code=-512 pin_clock=0" in lines
     assert f".include {chain.ROOT / 'benches/macro_pins.inc'}" in lines
     assert "$ROOT" not in deck
+
+
+def test_clock_choice():
+    pin = chain.conversion_deck("* corner\n", "/tmp/cells.spice", 25, 1.2, 15, 0, clock="pin")
+    assert ".param gain_code=15 offset_code=0 pin_clock=1" in pin.splitlines()
+    with pytest.raises(ChainError):
+        chain.conversion_deck("* corner\n", "/tmp/cells.spice", 25, 1.2, 15, 0, clock="other")
 
 
 def test_long_wake_build_replaces_the_sequencer():

@@ -131,15 +131,16 @@ routed netlist.
 The whole-chain benches run the analog blocks as transistors with the
 sequencer in d_cosim (Verilator). Every signal between the sequencer and the
 analog side passes a kit standard cell. The 8 MHz clock reaches no analog
-block and is fed to the sequencer as a logic signal (`benches/clock_logic.inc`).
-Fed through 500 Ω with 2 ns edges into the clock pin (`benches/clock_pin.inc`),
-one conversion at tt took 422 s of CPU instead of 50.9 s (the same
-measurement on the pin-clock deck of commit 55a7cdb), so CI keeps the
-logic clock. `make clock-check` (`bertemp/clock_check.py`, configuration
-`benches/clock.toml`) converts once with each clock at tt, ss_cold and
-ff_hot. Run on commit 55a7cdb on 2026-12-24, as on commit 1542029 before
-the sequencer's clock gates, it gave equal codes at every corner (606, 510
-and 735), and the ramp times differed by 0.0016 counts at most. The synthesised
+block. In the convert bench at the typical supply, which gives
+function_typical and the eight samples of function_mismatch, the clock is
+fed through 500 Ω with 2 ns edges into the clock pin
+(`benches/clock_pin.inc`). One such conversion takes 422 s of CPU instead of
+50.9 s with the clock as a logic signal (`benches/clock_logic.inc`), so the
+benches that convert many times (error, wakeup, supply, power, model) and the
+convert runs at ss_cold and ff_hot keep the logic clock, and
+`signoff/pending` lists them. `make clock-check` (`bertemp/clock_check.py`,
+configuration `benches/clock.toml`) converts once with each clock at tt,
+ss_cold and ff_hot; its figures are given in `signoff/pending`. The synthesised
 sequencer on kit-cell transistors, with the real clock through 500 Ω and
 2 ns edges, took 29 minutes of CPU for 30 µs and then stopped with a time
 step too small at the clock pin (doc/notes/integration.md), so the power row
@@ -158,7 +159,7 @@ The benches are listed below.
 
 | Bench | Rows | Method |
 |---|---|---|
-| `benches/convert.sp` | function_typical, function_corners, function_mismatch | one conversion at gain code 15 and a zero offset, N/(2·T_K) |
+| `benches/convert.sp` | function_typical, function_corners, function_mismatch | one conversion at gain code 15 and a zero offset, N/(2·T_K), with the clock through its pin at 1.2 V |
 | `bertemp/error_bench.py` | error, error_tight | trim at 25 and 105 °C and 1.2 V, then convert at -40, 25 and 125 °C at the row's supply |
 | `benches/resolution.sp` | resolution | ramp time to every tap at 20 and 30 °C, LSB in °C per gain code |
 | `bertemp/wakeup_bench.py` | wakeup_settle, wakeup_first_code | charging current read from short ramps after enable, and the first code against a conversion after a 1,600-cycle wake |
@@ -191,7 +192,8 @@ copy of the project.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/recip_switch_polarity.patch` | a supply switch of the reciprocal block driven by en instead of enb | powerdown_current |
+| `tests/faults/recip_switch_polarity.patch` | a supply switch of the reciprocal block driven by en instead of enb | not caught since the loop parks on ib_rcp1 (141.7 nA against 200 nA), a listed miss in `signoff/pending` |
+| `tests/faults/bias_supply_polarity.patch` | the supply switch of the bias amplifiers driven by en instead of enb | powerdown_current |
 | `tests/faults/gain_bus_reversed.patch` | the gain bus wired to the tap tree in reverse bit order | model_agreement |
 | `tests/faults/ptat_centroid_source.patch` | one finger of the cell-1 pair on the wrong source net in the layout script | LVS of `signoff/ptat.toml` |
 | `tests/faults/seq_offset_unsigned.patch` | the offset preload without sign extension | logic_bench |

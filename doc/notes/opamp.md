@@ -21,7 +21,7 @@ The ports are listed below.
 
 ## 3 Power-down
 
-With en = 0 the bias line and out are pulled to vdda, x is pulled to vss, and thick-oxide switches open the tail and the output device's source. Thick-oxide devices are used for every switch, because a thin-oxide NMOS at ff and 125 °C leaks tens of nanoamperes with its gate at vss.
+With en = 0 the bias line and out are pulled to vdda, x, vbo and vbp are pulled to vss, and thick-oxide switches open the tail and the output device's source. When the rail switch closes, the rail lifts vbp by about 0.35 V through the gate of the tail cascode, so the 0.15 pF capacitor xqbp from enb pulls vbp back down on the same edge (section 6). Thick-oxide devices are used for every switch, because a thin-oxide NMOS at ff and 125 °C leaks tens of nanoamperes with its gate at vss.
 
 ## 4 Results
 
@@ -74,3 +74,7 @@ The tail cascode's gate is pulled to vss in sleep so that the tail conducts as s
 | sleep current, benches/vi.sp (nA) | 2.7 | 2.4 | 37.7 |
 
 The load's threshold mismatch reaches the input multiplied by the ratio of the load's transconductance to the pair's, about 1.3 here, and the headroom between the pair's sources and first (0.17 V at ss_cold) sets how far the load can be degenerated. Larger load devices lower the offset but move the pole on first further down, so the next version has to keep the load gates small, for example by carrying most of the input current in separately biased sinks whose gates sit on a quiet node.
+
+**Tail starved at wake-up.** At ss and −40 °C the rail lifted vbp from vss to 0.35 V at enable, and xmpd then pulled it on to 0.63 V, above its final 0.46 V, while vbo, and with it the replica sink xmnb, was still coming up. The tail cascode's source-gate voltage then stayed about 40 mV short of its final value for 0.8 µs and passed only part of the tail current, the tail node charged slowly, and the output left vdda 1.9 µs after enable. xqbp, 0.15 pF from enb to vbp, cancels the lift. vbp now dips 0.14 V below vss for 0.1 µs and overshoots its final level by 47 mV at most, the output leaves its sleep level 1.5 µs after enable at ss_cold, −40 °C, and 1.1 and 0.8 µs at tt and ff_hot (gate_start_us of benches/wake_nodes.sp, `signoff sim build/dev/wake13.toml wake_nodes --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/dev/wake13/nodes1`). In the whole chain the charging current at ss_cold, −40 °C, in the span ending 7.5 µs after enable fell from +0.41 % to +0.27 % (wakeup_settle deck with internal nodes, `build/dev/wake13/h/run.sh c24` and `final1`). The phase margin is unchanged, at 78.6, 84.2 and 70.0° (`signoff sim signoff/bertemp.toml opamp_pm --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/dev/wake13/pm1`).
+
+**Wake-up changes not in use.** A 30 fF capacitor from en to vbo lifted vbo at enable but moved no span by more than 0.2 %, because the tail, not the output cascode, set the start (build/dev/wake13/h/o123). The driver gate was also parked one diode below vdda in sleep, by a thick-oxide switch in vi_mirror from the gate to the driver's drain in place of xswpull. The gate then slept 0.38 V above its final level instead of 0.54 V at ss_cold, −40 °C, but the output load pulled it back to vdda 0.5 µs after enable, before the first stage was up. It improved the third span after enable (from +97 % to +23 % at ss_cold, −40 °C) but not the settling time (build/dev/wake13/h/o1c24 and o12c24), and it left out floating in sleep when the op-amp stands alone, so it is not in use. The slew from vdda to the driver's threshold (about 0.4 V at 0.4 V/µs at ss_cold, −40 °C) is what remains of the start. The degenerated input pair delivers little more than vptat divided by its 1.1 MΩ of degeneration to x, so at −40 °C the slew rate is set by vptat and not by the tail.

@@ -10,7 +10,7 @@ C drains through the diode xcc, and D through the cascode xcas, both gated from 
 
 With A and C at one density, mid sits at the level of top, so the feeder xf takes its headroom from the drop of a 400 kΩ rppd under top (0.10 to 0.14 V). xf has its own switch straight from vdda.
 
-The loop gates ia and ib_rcp2 carry 0.34 pF and 0.15 pF of cap_cmim to vss, 0.3 of their gate load. Without them the gates follow top and mid up at wake-up, land above their final level, and are then discharged by the sinks alone. With the caps they land below it and the diodes charge them up.
+The loop gates ia and ib_rcp2 carry 0.87 pF and 0.15 pF of cap_cmim to vss, 0.75 and 0.3 of their gate load. Without them the gates follow top and mid up at wake-up, land above their final level, and are then discharged by the sinks alone. With the caps they land below it and the diodes charge them up. The Ia/4 sink only comes in once the op-amp has brought the driver gate down, and reaches 90 % of its current 1.5 to 3.2 µs after enable. Until then A keeps charging ia. The cap on ia is sized so that ia has not yet climbed far above its final level when the sink arrives at ss and −40 °C (section 6).
 
 ## 2 Ports
 
@@ -27,7 +27,7 @@ The ports are listed below.
 
 ## 3 Power-down
 
-With en = 0 the thick-oxide switches open the supplies of top and of xf, and thick-oxide clamps pull ia, ib_rcp1 and ib_rcp2 to vss. In sleep, ib is only held off by the open supply, so the ramp node must be held by the reset switch of itc (with vramp at 0.15 V the output takes 7.2 nA back at ff_hot).
+With en = 0 the thick-oxide switches open the supplies of top and of xf, and thick-oxide clamps park ia, ib_rcp2, top, mid and topf on ib_rcp1, which the bias block holds at its unit source level (0.13 to 0.16 V). No loop device then has a drain-source voltage, so nothing leaks from the pins. In sleep, ib is only held off by the open supply, so the ramp node must be held by the reset switch of itc (with vramp at 0.15 V the output takes 7.2 nA back at ff_hot).
 
 ## 4 Results
 
@@ -94,6 +94,17 @@ The leaks into other nodes at ff_hot (recip bench, pA, positive into the node) a
 **Equal-density loop.** Sizing all four devices to one current density at 65 °C cancels the inversion-coefficient error to first order, but it puts mid level with top, so xf has no headroom. A 600 kΩ drop under top restored it at tt and ff_hot, but left a −8 % product error and no regulation at ss_cold. That loop then kept A = C and B = D, until the sinks went to 100 nA (below).
 
 **Wake-up of the large gates.** With the present sizes and no gate caps, ia and ib_rcp2 rose with top and mid and were then discharged by the sinks, so Ib settled in 11 to 16 µs. The gate caps bring this to 5 to 7 µs. What remains is a slow ringing of the xf loop (period about 2.5 µs). A cap on ib_rcp1, alone or with a series rppd, made it slower.
+
+**ia above its final level at ss_cold.** With 0.34 pF on ia, A pulled ia up to about top − 0.15 V by 0.9 µs after enable at ss and −40 °C, while the Ia/4 sink only started 3.3 µs after enable. The sink then needed 3 µs to bring ia down, C stayed off, and ib_rcp1 was starved to 0.03 V until 6 µs after enable. When ib_rcp1 rose, the drain of the bias unit behind it lifted the bias gate line by 20 mV, which the reference takes about 3 µs to undo, and the charging current read −1.1 % in the span ending 11.5 µs after enable (15.47 µs to 0.5 %). The cap on ia was raised to 0.87 pF. A larger cap lets ia land lower, but slows the loop's own settling once the sink is there, and the table below gives the charging current's error at ss_cold, −40 °C, in the two spans ending 7.5 and 9.5 µs after enable, with the bias block and op-amp of this release. The figures come from the wakeup_settle deck with the loop nodes saved, run by `build/dev/wake13/h/run.sh VARIANT` at the corner's process and supply, in the folders build/dev/wake13/h/o1c20, o1c22, o1c24 and o1.
+
+| Cap on ia | 7.5 µs span (%) | 9.5 µs span (%) | settle_us |
+|---|---|---|---|
+| 0.60 pF (20 µm) | −2.25 | −0.65 | 11.47 |
+| 0.73 pF (22 µm) | −0.73 | −0.24 | 9.47 |
+| 0.87 pF (24 µm, in use) | +0.27 | −0.06 | 7.47 |
+| 1.09 pF (27 µm) | +1.59 | +0.14 | 9.47 |
+
+With 0.87 pF, ia peaks 86 mV above its final level instead of 215 mV, and ib_rcp1 falls at most 0.37 V below its own (`signoff sim build/dev/wake13.toml wake_nodes --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/dev/wake13/nodes1`, figures ia_peak_mv and rcp1_low_mv). The best size depends on when the op-amp brings in the sink, so a faster or slower op-amp start moves it. With the driver gate parked lower in sleep (doc/notes/opamp.md, section 6) the same sweep gave its smallest error at 22 to 24 µm as well.
 
 **Leak balance that held only on the block bench.** The previous loop balanced 5 % drain leaks of C and D by their widths, at the Ia of the block bench. In the whole section Ia moves with the R1 corner, and the model's fit gave the translinear factor a hot-end term of −0.99 % at ss_cold and +1.94 % at ff_hot, which put 2.6 °C and −4.4 °C into the trimmed error at 125 °C (doc/accuracy.md). The sinks went to 100 nA, the four devices to one density, and the ramp capacitor up by four.
 

@@ -90,3 +90,5 @@ The testbench prints the sink ratio error directly (sink_ratio_pct, the worst of
 **Hot-end term of the model fit.** The whole-chain model gave Ia/V_PTAT a leakage term of +0.36 % (k 46 K) at tt, +0.25 % (k 53 K) at ss_cold and +0.86 % (k 60 K) at ff_hot, and zeroing it moved the trimmed error at −40 °C by 0.7 to 1.8 °C. The in-situ bench shows no such leakage (section 4.1). The model's own fit (leaky_relative in bertemp/model.py) on the vi_situ sweep gives +0.33 %, +0.20 % and +0.80 % with every vi_mirror junction off, against +0.32 %, +0.20 % and +0.82 % with them on (sweeps written by `signoff sim build/dev/vi_work.toml vi_situ_dump vi_situ_nojunc_dump ... --out build/dev/vi_work/situ_dump`, fitted by build/dev/vi_work/fit_split.py). A quadratic alone fits Ia/V_PTAT to 0.030 %, 0.017 % and 0.040 %, and an exponential with k of 45 to 60 K over −40 to 125 °C is close to a cubic, so its coefficient trades against the linear and quadratic ones. Zeroing it alone therefore removes a slope and a curvature that the quadratic terms then lack. With Ia/V_PTAT refitted as a pure quadratic in the terms of build/dev/model_base (build/dev/vi_work/vi_refit.py, trimmed as bertemp.term_share trims), the trimmed error changes by +0.05 / −0.12 °C at tt, +0.03 / −0.07 °C at ss_cold and +0.08 / −0.18 °C at ff_hot (−40 / 125 °C), which bounds everything outside the quadratic. The same fit on the front sweep of `signoff sim signoff/bertemp.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/dev/vi_work/model_1` gives +0.33 % (k 44.5), +0.22 % (k 50.5) and +0.84 % (k 60), with vi_mirror as in the repository. vi_mirror was left unchanged. The curvature that remains is the mirror's (section 4.1), which is the sink ratio's drift of section 5.
 
 **Output cascodes that followed the supply.** The thin-oxide sink cascodes (w = 32 µm, l = 4 µm) gave a cascode gain of only about 70, because of their drain-induced barrier lowering. In the whole section ia follows vdda, so 0.24 V of supply moved the output bottom device's drain by 3.5 mV and Ia/4 by +0.18 % (benches/recip_situ.sp at 25 °C). That made Ib fall by 0.17 % and, at gain code 15, moved the code by about one LSB between the supply extremes, which the on-resistance of the tap tree happened to offset. Longer thin-oxide cascodes (l = 8 to 16 µm) and a higher vbn helped little (0.10 % at best). Thick-oxide cascodes of w = 8 µm, l = 1 µm, with vbn from a thick-oxide diode and the vbc bias sink xmnbc of the same flavour, brought the change to the 0.06 to 0.08 % above, and cut the wake-up from 5.9, 5.1 and 3.7 µs to 3.2, 4.4 and 2.3 µs. At w = 32 µm, l = 4 µm the thick-oxide cascodes woke in 9.8 µs, because their gate charge hangs on the 50 nA that charges vbn.
+
+**Driver gate parked below vdda.** To shorten the op-amp's slew at wake-up, the driver gate was parked in sleep on the driver's own drain through a thick-oxide switch, which makes the driver a diode one threshold below vdda while the cascode holds it off. The op-amp's output load pulled the gate back to vdda before its first stage was up, so the settling time did not change, and the switch is not in use (doc/notes/opamp.md, section 6).
