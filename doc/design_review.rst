@@ -394,4 +394,18 @@ The rows of the wake-up and clock review below are closed by the same run.
        clock, and ``signoff/pending`` lists them with the figures of
        ``make clock-check``, which converts with both clocks at every corner.
      - ``function_typical``, ``function_mismatch``, ``make clock-check``
+   * - W2
+     - The wake-up settled in 15.47 µs at ss_cold, -40 °C with the sleep
+       state fixed (case T5), 23 % margin against 20 µs. The chain woke in
+       series: the op-amp tail was starved for 0.8 µs by its cascode bias,
+       ia climbed to top minus 0.15 V before the Ia/4 sink arrived, and
+       ib_rcp1 starved until 6 µs. Its rise then kicked the bias gate line by
+       20 mV, which the reference undoes with its 3 µs time constant.
+     - Serious
+     - A capacitor from enb cancels the lift of the op-amp's tail cascode
+       bias (doc/notes/opamp.md), the cap on ia is 0.87 pF
+       (doc/notes/recip.md), and the bias amplifiers' supply line is lifted
+       by en through 0.2 pF so that the cascode gates rise with the enable
+       edge (doc/notes/bias.md).
+     - ``wakeup_settle``, ``wakeup_first_code``
 
