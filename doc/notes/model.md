@@ -21,3 +21,5 @@ The ramp capacitor held directly by the source rang from step to step in trapezo
 ## 5 A term read as absolute
 
 The first SystemVerilog model added the threshold unit's temperature coefficients as absolute values while the fit gives them relative to the unit at 25 °C. Codes at -40 and 125 °C came out on the clamps. `tests/test_model.py` now runs the compiled model against the Python form of the same equations at three temperatures, gains and offsets.
+
+**Wake-up term after the sleep-state and wake-up changes.** The wake-up term is fitted again in every model bench run from the wake-up transient of benches/model_front.sp. In the clean-clone `.ci/run` of commit ba610d9 (a run that had not finished when this was written) it gave a lag of −0.28 ns (τ 2.9 µs) at ff_hot, +0.12 ns (τ 4.4 µs) at ss_cold and 0 at tt, where no τ can be fitted and the default of 1 µs stands, against a ramp of about 78 µs. model_agreement read 0, 0 and 1 LSB in the same run.
