@@ -29,7 +29,7 @@ DEVICE_GAP = 1.4       # between devices of one group
 GROUP_GAP = 4.0        # between wells, oxide groups and rows of taps
 CHANNEL_MARGIN = 1.2
 CHANNEL_TRACKS = 30
-UPPER_BAND = 9.0       # tallest upper device, xmy2 at 8 um, with its gate bar
+UPPER_BAND = 9.0       # tallest upper object, the 7.5 um output capacitor
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -291,16 +291,16 @@ nmos_low = [
 
 # cascodes of cell 1, in the same order
 nmos_low += [
-    lower.mos("nmos", 0.625, 0.5, 1, "vss", ["vss", "vss"]),
-    lower.mos("nmos", 13.125, 0.5, 21, "ycas", pair("d2", "dc2", 21)),
-    lower.mos("nmos", 0.625, 0.5, 1, "ycas", ["d1", "dc1"]),
-    lower.mos("nmos", 0.625, 0.5, 1, "ycas", ["d2", "dc2"]),
-    lower.mos("nmos", 0.625, 0.5, 1, "ycas", ["d1", "dc1"]),
-    lower.mos("nmos", 13.125, 0.5, 21, "ycas", pair("d2", "dc2", 21)),
-    lower.mos("nmos", 0.625, 0.5, 1, "vss", ["vss", "vss"]),
+    lower.mos("nmos", 0.3, 0.5, 1, "vss", ["vss", "vss"]),
+    lower.mos("nmos", 6.3, 0.5, 21, "ycas", pair("d2", "dc2", 21)),
+    lower.mos("nmos", 0.3, 0.5, 1, "ycas", ["d1", "dc1"]),
+    lower.mos("nmos", 0.3, 0.5, 1, "ycas", ["d2", "dc2"]),
+    lower.mos("nmos", 0.3, 0.5, 1, "ycas", ["d1", "dc1"]),
+    lower.mos("nmos", 6.3, 0.5, 21, "ycas", pair("d2", "dc2", 21)),
+    lower.mos("nmos", 0.3, 0.5, 1, "vss", ["vss", "vss"]),
 ]
 nmos_low += [
-    lower.mos("nmos", 26.875, 0.5, 43, "ytop", pair("dc2", "pg", 43)),
+    lower.mos("nmos", 1.2, 0.5, 4, "ytop", pair("dc2", "pg", 4)),
     lower.mos("nmos", 0.45, 5, 1, "g1", ["vss", "g1"]),
 ]
 lower.skip(GROUP_GAP - DEVICE_GAP)
@@ -354,13 +354,13 @@ upper = Placer("upper", upper_base)
 # Cascodes of cell 2, in the order of the pair, over the mirror so that
 # dc7 and dc8 stay short, then the output sink and the cell-2 pair.
 nmos_up = [
-    upper.mos("nmos", 0.625, 0.5, 1, "vss", ["vss", "vss"]),
-    upper.mos("nmos", 26.25, 0.5, 42, "ycas2", pair("d8", "dc8", 42)),
-    upper.mos("nmos", 1.25, 0.5, 2, "ycas2", pair("d7", "dc7", 2)),
-    upper.mos("nmos", 1.25, 0.5, 2, "ycas2", pair("d8", "dc8", 2)),
-    upper.mos("nmos", 1.25, 0.5, 2, "ycas2", pair("d7", "dc7", 2)),
-    upper.mos("nmos", 26.25, 0.5, 42, "ycas2", pair("d8", "dc8", 42)),
-    upper.mos("nmos", 0.625, 0.5, 1, "vss", ["vss", "vss"]),
+    upper.mos("nmos", 0.3, 0.5, 1, "vss", ["vss", "vss"]),
+    upper.mos("nmos", 12.6, 0.5, 42, "ycas2", pair("d8", "dc8", 42)),
+    upper.mos("nmos", 0.6, 0.5, 2, "ycas2", pair("d7", "dc7", 2)),
+    upper.mos("nmos", 0.6, 0.5, 2, "ycas2", pair("d8", "dc8", 2)),
+    upper.mos("nmos", 0.6, 0.5, 2, "ycas2", pair("d7", "dc7", 2)),
+    upper.mos("nmos", 12.6, 0.5, 42, "ycas2", pair("d8", "dc8", 42)),
+    upper.mos("nmos", 0.3, 0.5, 1, "vss", ["vss", "vss"]),
 ]
 nmos_up += [
     upper.mos("nmos", 1.6, 2.5, 1, "g2", ["n1", "g2"]),
@@ -382,10 +382,10 @@ upper.skip(GROUP_GAP - DEVICE_GAP)
 
 # cascode bias diodes, start-up and sleep clamps, thick oxide
 hv_n = [
-    upper.mos("nmosHV", 4, 1, 1, "ycas", ["vss", "ycas"]),
-    upper.mos("nmosHV", 8, 1, 1, "ycas2", ["n1", "ycas2"]),
+    upper.mos("nmosHV", 2, 1, 1, "ycas", ["vss", "ycas"]),
+    upper.mos("nmosHV", 4, 1, 1, "ycas2", ["n1", "ycas2"]),
     upper.mos("nmosHV", 1, 1, 1, "ytop", ["vptat", "ytop"]),
-    upper.mos("nmosHV", 1, 0.45, 1, "ycas", ["vss", "sk"]),
+    upper.mos("nmosHV", 1, 0.45, 1, "ytop", ["vss", "sk"]),
     upper.mos("nmosHV", 0.3, 1, 1, "sk", ["xsen", "pg"]),
     upper.mos("nmosHV", 0.3, 0.45, 1, "en", ["vss", "xsen"]),
 ]
@@ -401,30 +401,37 @@ upper_tap_y = grid(upper_base + 1.6)
 left, bottom, right, upper_edge = extent(nmos_up + hv_n)
 tap("ptap1", "vss", left, right, upper_tap_y, "upper")
 
-# Start-up kick capacitor. Its top plate (sk) is brought down to Metal5
+# MIM capacitors beyond the clamps. Each top plate is brought down to Metal5
 # beside the plate, and both plates reach the channel on Metal4.
-cap = pcell("cmim", {"w": "6u", "l": "6u"})
-c_local = cap.dbbox()
-cap_x = grid(upper.x + 2.0)
-cap_y = grid(upper_base - 7.0)
-top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(cap_x - c_local.left, cap_y - c_local.bottom))))
-plate = db.DBox(cap_x, cap_y, cap_x + c_local.width(), cap_y + c_local.height())
+def mim(w, l, x, top_net, bottom_net):
+    cap = pcell("cmim", {"w": f"{w}u", "l": f"{l}u"})
+    local = cap.dbbox()
+    cap_x = grid(x)
+    cap_y = grid(upper_base + 0.2 - local.height())
+    top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(cap_x - local.left, cap_y - local.bottom))))
+    plate = db.DBox(cap_x, cap_y, cap_x + local.width(), cap_y + local.height())
 
-bottom_tab_x = plate.left + 1.0
-box("m5", bottom_tab_x - 0.3, plate.bottom - 1.5, bottom_tab_x + 0.3, plate.bottom + 0.1)
-square("via4", bottom_tab_x, plate.bottom - 1.1, VIA)
-box("m4", bottom_tab_x - 0.145, plate.bottom - 1.25, bottom_tab_x + 0.145, plate.bottom - 0.95)
-stub("vdda", bottom_tab_x, plate.bottom - 1.1, "upper")
+    bottom_tab_x = plate.left + 1.0
+    box("m5", bottom_tab_x - 0.3, plate.bottom - 1.5, bottom_tab_x + 0.3, plate.bottom + 0.1)
+    square("via4", bottom_tab_x, plate.bottom - 1.1, VIA)
+    box("m4", bottom_tab_x - 0.145, plate.bottom - 1.25, bottom_tab_x + 0.145, plate.bottom - 0.95)
+    stub(bottom_net, bottom_tab_x, plate.bottom - 1.1, "upper")
 
-top_pad_x = plate.right + 2.0
-top_pad_y = plate.center().y
-box("tm1", plate.center().x, top_pad_y - 0.9, top_pad_x + 0.9, top_pad_y + 0.9)
-square("topvia1", top_pad_x, top_pad_y, 0.42)
-box("m5", top_pad_x - 0.4, top_pad_y - 0.4, top_pad_x + 0.4, top_pad_y + 0.4)
-box("m5", top_pad_x - 0.3, plate.bottom - 1.5, top_pad_x + 0.3, top_pad_y)
-square("via4", top_pad_x, plate.bottom - 1.1, VIA)
-box("m4", top_pad_x - 0.145, plate.bottom - 1.25, top_pad_x + 0.145, plate.bottom - 0.95)
-stub("sk", top_pad_x, plate.bottom - 1.1, "upper")
+    top_pad_x = plate.right + 2.0
+    top_pad_y = plate.center().y
+    box("tm1", plate.center().x, top_pad_y - 0.9, top_pad_x + 0.9, top_pad_y + 0.9)
+    square("topvia1", top_pad_x, top_pad_y, 0.42)
+    box("m5", top_pad_x - 0.4, top_pad_y - 0.4, top_pad_x + 0.4, top_pad_y + 0.4)
+    box("m5", top_pad_x - 0.3, plate.bottom - 1.5, top_pad_x + 0.3, top_pad_y)
+    square("via4", top_pad_x, plate.bottom - 1.1, VIA)
+    box("m4", top_pad_x - 0.145, plate.bottom - 1.25, top_pad_x + 0.145, plate.bottom - 0.95)
+    stub(top_net, top_pad_x, plate.bottom - 1.1, "upper")
+    return top_pad_x + 0.9
+
+
+# start-up kick, then the output sink compensation
+kick_end = mim(6, 6, upper.x + 2.0, "sk", "vdda")
+mim(20, 7.5, kick_end + GROUP_GAP, "dc8", "vptat")
 
 # ----------------------------------------------------------------------------
 # Tracks
