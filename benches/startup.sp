@@ -23,8 +23,17 @@ cload2 vptat2 0 40f
 
 .control
 set num_threads=1
-save v(vptat1) v(vptat2) v(en1) v(vdda1)
+save v(vptat1) v(vptat2) v(en1) v(vdda1) i(vdda1) v(xstep.pg) v(xstep.g1) v(xstep.g2)
++ v(xstep.n1) v(xstep.ycas) v(xstep.ycas2) v(xstep.ytop) v(xstep.sk) v(xstep.dc1)
++ v(xstep.dc7) v(xstep.dc8) v(xstep.dc2) v(xstep.d2) v(xstep.d8) v(xstep.vsw)
 tran 5n 140u
+
+* loop nodes after the enable step, for design work
+set wr_singlescale
+set wr_vecnames
+wrdata startup_nodes.txt v(vptat1) v(en1) i(vdda1) v(xstep.pg) v(xstep.g1) v(xstep.g2)
++ v(xstep.n1) v(xstep.ycas) v(xstep.ycas2) v(xstep.ytop) v(xstep.sk) v(xstep.dc1)
++ v(xstep.dc7) v(xstep.dc8) v(xstep.dc2) v(xstep.d2) v(xstep.d8) v(xstep.vsw)
 
 * enable: from en crossing vdd/2 to the last exit from a 1 % band
 meas tran final1 find v(vptat1) at=140u

@@ -115,7 +115,7 @@ xk4    g4    enb   vss   vss  sg13_hv_nmos w=0.3u l=0.45u
 * The itc and recip blocks park their gates low in sleep. xp4 to xp6 then
 * short the cascode, so the pin settles at the unit's source level and no
 * current flows. Parked at vss, each cascode drew 22 nA of the pin current
-* at ff, 125 C, and the reference slept 43 mV low.
+* at ff, 125 C, and the reference slept 72 mV low.
 xp4    ib_vth enb   d4    vss  sg13_hv_nmos w=0.3u l=0.45u   $ thick oxide, off in use
 
 * ---------------------------------------------------------------------------

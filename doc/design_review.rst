@@ -234,7 +234,7 @@ who had no part in it, and its cases are T5 to T7.
        parks every loop node on ib_rcp1 instead of vss, and neither itc nor
        vi_mirror clamps its end of those nets. The pins then sit at the unit
        source level (0.13 to 0.16 V), no loop or cascode device has a
-       drain-source voltage, and the reference sleeps within 2.2 mV of its
+       drain-source voltage, and the reference sleeps 1.7 mV above its
        active level at ff, 125 °C.
      - ``wakeup_settle``, ``powerdown_current``, in the clean-clone
        ``.ci/run`` named in section 2 of the README

@@ -33,22 +33,22 @@ models.
 
 | Row | Limit | Figure | Conditions | Source | State |
 |---|---|---|---|---|---|
-| function_typical | 0.95 to 1.05 | 1.043 | tt | extracted core | met |
+| function_typical | 0.95 to 1.05 | 1.043 | tt, clock through its pin | extracted core | met |
 | function_corners | 0.87 to 1.16 | 0.933 to 1.143 | tt, ss_cold, ff_hot | extracted core | met |
-| function_mismatch | 0.87 to 1.16 | 0.959 to 1.114 | tt, 8 samples | extracted core | met |
+| function_mismatch | 0.87 to 1.16 | 0.989 to 1.078 | tt, 8 samples, clock through its pin | extracted core | met |
 | error | ≤ 2.5 °C | 0.5 (tt), 1.0 (ss_cold), 1.5 (ff_hot) | 1.08 and 1.32 V, -40 / 25 / 125 °C | extracted core | met |
 | error_tight (stretch) | ≤ 1.5 °C | 0.5 to 1.5 | as error | extracted core | met |
 | resolution | ≤ 0.75 °C | 0.588 | tt, gain codes 0 to 31 | extracted core | met |
-| wakeup_settle | ≤ 20 µs | 7.47 to 15.47 | every corner, -40 and 125 °C | extracted core | met |
-| wakeup_first_code | ≤ 1 LSB | 0.0008 to 0.024 | every corner, -40 and 125 °C | extracted core | met |
-| supply_sensitivity | ≤ 1 LSB | 0.457 to 0.676 | every corner, 25 °C, gain codes 0 and 31 | extracted core | met |
+| wakeup_settle | ≤ 20 µs | 7.47 to 9.47 | every corner, -40 and 125 °C | extracted core | met |
+| wakeup_first_code | ≤ 1 LSB | 0 to 0.0016 | every corner, -40 and 125 °C | extracted core | met |
+| supply_sensitivity | ≤ 1 LSB | 0.456 to 0.684 | every corner, 25 °C, gain codes 0 and 31 | extracted core | met |
 | power | ≤ 30 µW | 12.69 | tt | extracted core, routed sequencer with parasitics and Liberty | met |
-| powerdown_current | ≤ 200 nA | 70.3 | ff_hot | extracted core | met |
+| powerdown_current | ≤ 200 nA | 47.8 | ff_hot | extracted core | met |
 | opamp_phase_margin | ≥ 55° | 70.0 to 84.2 | every corner | schematic | met |
-| ptat_startup | ≤ 5 µs | 3.89 to 4.67 | every corner | extracted core | met |
-| ptat_startup_drawn (`signoff/ptat.toml`) | ≤ 5 µs | 3.89 to 4.67, DRC clean, LVS matched | every corner | extracted core | met |
+| ptat_startup | ≤ 5 µs | 2.92 to 3.58 | every corner | extracted core, reworked core (see below) | met |
+| ptat_startup_drawn (`signoff/ptat.toml`) | ≤ 5 µs | 2.92 to 3.58, DRC clean, LVS matched | every corner | extracted core, reworked core (see below) | met |
 | model_agreement | ≤ 2 LSB | 0 to 1 | every corner, -40, 0, 25, 105 and 125 °C | model against extracted core | met |
-| error_model_mismatch (stretch) | ≤ 2.5 °C | 0.5 to 1.5 | tt, 20 samples, 5 °C steps | model | met |
+| error_model_mismatch (stretch) | ≤ 2.5 °C | 0.5 to 1.0 | tt, 20 samples, 5 °C steps | model | met |
 | logic_bench | 0 failures | 0 of 26,275 checks | once | RTL in Icarus | met |
 | logic_reset | 0 failures | 0 of 35,666 checks | once | RTL, and routed netlist with cell delays, in Icarus | met |
 | flow_setup_slack | ≥ 0 ns | 95.887 | slow and fast Liberty, 5 % derate | routed sequencer | met |
@@ -56,20 +56,20 @@ models.
 | flow_violations | 0 | 0 | after detailed routing | routed sequencer | met |
 
 The figures come from `signoff run signoff/bertemp.toml` in the clean-clone
-`.ci/run` of commit b6ae38c on 2026-12-24 (1,907 s of wall time). That run
-failed on one item only: the error row was met while it still stood in
-`signoff/pending`, and signoff asks for such a row to be removed. The
-clean-clone `.ci/run` of commit 40f55a6, which removed it, printed every row
-with the same figure, with SIGNOFF PASS for `signoff/bertemp.toml` (all four
-planted faults caught) and for `signoff/ptat.toml` (DRC clean, LVS matched,
-its planted fault caught), in 2,390 s of wall time. The error row was
-pending at 2.5 / 3.5 / 3.0 °C before (commit d2f76ff). Against d2f76ff the
-wake-up (7.5 to 15.5 µs), start-up (3.89 to 4.67 µs) and phase margin
-(70.0 to 84.2°) are unchanged. The power rose by 0.91 µW (0.17 µW in the
-analog section for the 100 nA translinear sinks, 0.75 µW in the sequencer
-for the comparators of the bow correction), the power-down current by
-8.4 nA, and the gain spread of function_corners widened from 0.923 to 1.094
-to 0.933 to 1.143.
+`.ci/run` of commit ba610d9 on 2026-12-25 (4,734 s of wall time, with two
+design runs sharing the machine), which printed SIGNOFF OPEN: every row was
+met, and the one open item is the planted fault recip_switch_polarity, a
+listed miss in `signoff/pending`. The PTAT start-up rows come from
+`signoff sim signoff/ptat.toml startup` on the reworked drawn core of commit
+7b3d00d (out folder build/dev/ptat13/startup_r2, with `signoff run
+signoff/ptat.toml` at SIGNOFF PASS on the same core), not from a clean clone;
+every other row above was simulated with the earlier drawn core, which
+started in 3.89 to 4.67 µs. Against commit b6ae38c the sleep state of the
+bias block no longer loses pin current (doc/design_review.rst, case T5), so
+the wake-up fell from 7.47 to 15.47 µs to 7.47 to 9.47 µs and the power-down
+current from 70.3 to 47.8 nA. The error (0.5 / 1.0 / 1.5 °C), power
+(12.69 µW), phase margin and model agreement are unchanged, and the
+function_mismatch samples now convert with the clock through its pin.
 A row marked pending is listed
 with its reason in `signoff/pending`, which CI prints. The mismatch
 contributors, the trimmed residual by block and the noise estimate are in
@@ -122,7 +122,9 @@ extracted core (`/usr/bin/time ngspice -b` on the logic-clock deck that
 `make clock-check` wrote at tt on commit 55a7cdb, with nothing else
 running; it was 67.8 s on commit 1542029, with the first sequencer). The whole of `.ci/run` on a clean clone took
 1,914 s (31.9 minutes) of wall time on this 8-core machine for commit
-55a7cdb, with nothing else running. It was 1,664 s for e2e48a4, before the
+55a7cdb, with nothing else running, and 2,390 s for commit 40f55a6. The run
+of ba610d9, whose convert bench takes the clock through its pin in nine
+conversions, took 4,734 s while two design runs shared the machine. It was 1,664 s for e2e48a4, before the
 sequencer's flow ran ahead of sign-off and the power bench simulated the
 routed netlist.
 

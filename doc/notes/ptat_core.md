@@ -43,7 +43,7 @@ Before the start-up rework (section 6) the same benches gave the figures below (
 | error against proportionality at 125 °C (%) | +0.22 | +0.63 | +0.33 |
 | settling from en (µs) | 4.37 | 4.67 | 3.89 |
 
-The drawn core also settles within 4 µs away from the corner temperature and supply. benches/ptat_wake_nodes.sp, which steps en and writes the loop nodes, gave the figures below (`signoff sim build/dev/ptat13.toml ptat_wake_nodes --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at temp=-40,125 --out build/dev/ptat13/wake_r2_temps`, and `--at vdd=1.08,1.32` into build/dev/ptat13/wake_r2_vdd).
+The drawn core also settles within 4 µs away from the corner temperature and supply. A deck that repeated the enable step of benches/startup.sp with a 40 µs record (final value read at 40 µs instead of 140 µs) and wrote the loop nodes gave the figures below. It has since been folded into benches/startup.sp, which now writes the same nodes to startup_nodes.txt (`signoff sim build/dev/ptat13.toml ptat_wake_nodes --corner tt,ss_cold,ff_hot --samples 0 -j 2 --at temp=-40,125 --out build/dev/ptat13/wake_r2_temps`, and `--at vdd=1.08,1.32` into build/dev/ptat13/wake_r2_vdd).
 
 | Settling from en (µs) | tt | ss_cold | ff_hot |
 |---|---|---|---|

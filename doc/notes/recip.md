@@ -104,7 +104,7 @@ The leaks into other nodes at ff_hot (recip bench, pA, positive into the node) a
 | 0.87 pF (24 µm, in use) | +0.27 | −0.06 | 7.47 |
 | 1.09 pF (27 µm) | +1.59 | +0.14 | 9.47 |
 
-With 0.87 pF, ia peaks 86 mV above its final level instead of 215 mV, and ib_rcp1 falls at most 0.37 V below its own (`signoff sim build/dev/wake13.toml wake_nodes --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/dev/wake13/nodes1`, figures ia_peak_mv and rcp1_low_mv). The best size depends on when the op-amp brings in the sink, so a faster or slower op-amp start moves it. With the driver gate parked lower in sleep (doc/notes/opamp.md, section 6) the same sweep gave its smallest error at 22 to 24 µm as well.
+With 0.87 pF, ia peaks 86 mV above its final level instead of 215 mV, and ib_rcp1 falls at most 0.37 V below its own (bench wake_nodes of signoff/bertemp.toml, `signoff sim build/dev/wake13.toml wake_nodes --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/dev/wake13/nodes1`, figures ia_peak_mv and rcp1_low_mv). The best size depends on when the op-amp brings in the sink, so a faster or slower op-amp start moves it. With the driver gate parked lower in sleep (doc/notes/opamp.md, section 6) the same sweep gave its smallest error at 22 to 24 µm as well.
 
 **Leak balance that held only on the block bench.** The previous loop balanced 5 % drain leaks of C and D by their widths, at the Ia of the block bench. In the whole section Ia moves with the R1 corner, and the model's fit gave the translinear factor a hot-end term of −0.99 % at ss_cold and +1.94 % at ff_hot, which put 2.6 °C and −4.4 °C into the trimmed error at 125 °C (doc/accuracy.md). The sinks went to 100 nA, the four devices to one density, and the ramp capacitor up by four.
 
