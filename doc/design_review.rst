@@ -409,3 +409,19 @@ The rows of the wake-up and clock review below are closed by the same run.
        edge (doc/notes/bias.md).
      - ``wakeup_settle``, ``wakeup_first_code``
 
+.. list-table:: Reference pin
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The pin table named no iref source, though the code goes as 1/Iref;
+       an impedance to vdda would move the supply row.
+     - Minor
+     - The iref row names the benches' source, 100 nA with 1 GΩ and 1 pF
+       to vss.
+     - ``supply_sensitivity``

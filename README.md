@@ -35,42 +35,38 @@ models.
 |---|---|---|---|---|---|
 | function_typical | 0.95 to 1.05 | 1.043 | tt, clock through its pin | extracted core | met |
 | function_corners | 0.87 to 1.16 | 0.933 to 1.143 | tt, ss_cold, ff_hot | extracted core | met |
-| function_mismatch | 0.87 to 1.16 | 0.989 to 1.078 | tt, 8 samples, clock through its pin | extracted core | met |
-| error | ≤ 2.5 °C | 0.5 (tt), 1.0 (ss_cold), 1.5 (ff_hot) | 1.08 and 1.32 V, -40 / 25 / 125 °C | extracted core | met |
-| error_tight (stretch) | ≤ 1.5 °C | 0.5 to 1.5 | as error | extracted core | met |
+| function_mismatch | 0.87 to 1.16 | 1.0045 to 1.0817 | tt, 8 samples, clock through its pin | extracted core | met |
+| error | ≤ 2.5 °C | 0.5 (tt), 1.0 (ss_cold), 2.0 (ff_hot) | 1.08 and 1.32 V, -40 / 25 / 125 °C | extracted core | met |
+| error_tight (stretch) | ≤ 1.5 °C | 0.5 to 2.0; 2.0 at ff_hot, 1.32 V, 125 °C | as error | extracted core | missed |
 | resolution | ≤ 0.75 °C | 0.588 | tt, gain codes 0 to 31 | extracted core | met |
 | wakeup_settle | ≤ 20 µs | 7.47 to 9.47 | every corner, -40 and 125 °C | extracted core | met |
 | wakeup_first_code | ≤ 1 LSB | 0 to 0.0016 | every corner, -40 and 125 °C | extracted core | met |
-| supply_sensitivity | ≤ 1 LSB | 0.456 to 0.684 | every corner, 25 °C, gain codes 0 and 31 | extracted core | met |
+| supply_sensitivity | ≤ 1 LSB | 0.441 to 0.656 | every corner, 25 °C, gain codes 0 and 31 | extracted core | met |
 | power | ≤ 30 µW | 12.69 | tt | extracted core, routed sequencer with parasitics and Liberty | met |
 | powerdown_current | ≤ 200 nA | 47.8 | ff_hot | extracted core | met |
 | opamp_phase_margin | ≥ 55° | 70.0 to 84.2 | every corner | schematic | met |
-| ptat_startup | ≤ 5 µs | 2.92 to 3.58 | every corner | extracted core, reworked core (see below) | met |
-| ptat_startup_drawn (`signoff/ptat.toml`) | ≤ 5 µs | 2.92 to 3.58, DRC clean, LVS matched | every corner | extracted core, reworked core (see below) | met |
+| ptat_startup | ≤ 5 µs | 2.92 to 3.58 | every corner | extracted core | met |
+| ptat_startup_drawn (`signoff/ptat.toml`) | ≤ 5 µs | 2.92 to 3.58, DRC clean, LVS matched | every corner | extracted core | met |
 | model_agreement | ≤ 2 LSB | 0 to 1 | every corner, -40, 0, 25, 105 and 125 °C | model against extracted core | met |
-| error_model_mismatch (stretch) | ≤ 2.5 °C | 0.5 to 1.0 | tt, 20 samples, 5 °C steps | model | met |
+| error_model_mismatch (stretch) | ≤ 2.5 °C | 0.5 to 1.5, within the limit in 20 of 20 samples | tt, 20 samples, 5 °C steps | model | met |
 | logic_bench | 0 failures | 0 of 26,275 checks | once | RTL in Icarus | met |
 | logic_reset | 0 failures | 0 of 35,666 checks | once | RTL, and routed netlist with cell delays, in Icarus | met |
 | flow_setup_slack | ≥ 0 ns | 95.887 | slow and fast Liberty, 5 % derate | routed sequencer | met |
 | flow_hold_slack | ≥ 0 ns | 0.102 | slow and fast Liberty, 5 % derate | routed sequencer | met |
 | flow_violations | 0 | 0 | after detailed routing | routed sequencer | met |
 
-The figures come from `signoff run signoff/bertemp.toml` in the clean-clone
-`.ci/run` of commit ba610d9 on 2026-12-25 (4,734 s of wall time, with two
-design runs sharing the machine), which printed SIGNOFF OPEN: every row was
-met, and the one open item is the planted fault recip_switch_polarity, a
-listed miss in `signoff/pending`. The PTAT start-up rows come from
-`signoff sim signoff/ptat.toml startup` on the reworked drawn core of commit
-7b3d00d (out folder build/dev/ptat13/startup_r2, with `signoff run
-signoff/ptat.toml` at SIGNOFF PASS on the same core), not from a clean clone;
-every other row above was simulated with the earlier drawn core, which
-started in 3.89 to 4.67 µs. Against commit b6ae38c the sleep state of the
-bias block no longer loses pin current (doc/design_review.rst, case T5), so
-the wake-up fell from 7.47 to 15.47 µs to 7.47 to 9.47 µs and the power-down
-current from 70.3 to 47.8 nA. The error (0.5 / 1.0 / 1.5 °C), power
-(12.69 µW), phase margin and model agreement are unchanged, and the
-function_mismatch samples now convert with the clock through its pin.
-A row marked pending is listed
+Every figure above comes from `signoff run signoff/bertemp.toml` and
+`signoff run signoff/ptat.toml` in the clean-clone `.ci/run` of commit
+d4836a9 on 2026-12-25 (2,771 s of wall time, with nothing else running), on
+the drawn PTAT core of commit 7b3d00d. bertemp.toml printed SIGNOFF OPEN:
+every row was met, and the one open item is the planted fault
+recip_switch_polarity, a listed miss in `signoff/pending`. ptat.toml printed
+SIGNOFF PASS. The stretch row error_tight gates nothing and is missed at
+ff_hot, 1.32 V and 125 °C, and `signoff/pending` lists it. There the trim picked gain code 25 and offset
+-314, and the reading is code 502 for a ramp of 101.86 µs (814.88 clock
+periods), -2.0 °C. The ramp alone puts the reading 1.8 °C low, so the miss
+does not come from rounding the code. The readings at every corner and
+supply are in `doc/accuracy.md`, section 2. A row marked pending is listed
 with its reason in `signoff/pending`, which CI prints. The mismatch
 contributors, the trimmed residual by block and the noise estimate are in
 `doc/accuracy.md`, the corner crossings in `doc/corner_crossings.md`.
@@ -120,13 +116,12 @@ means that every failing item is on the pending list.
 One whole-chain conversion at tt takes 50.9 s of CPU on one core with the
 extracted core (`/usr/bin/time ngspice -b` on the logic-clock deck that
 `make clock-check` wrote at tt on commit 55a7cdb, with nothing else
-running; it was 67.8 s on commit 1542029, with the first sequencer). The whole of `.ci/run` on a clean clone took
-1,914 s (31.9 minutes) of wall time on this 8-core machine for commit
-55a7cdb, with nothing else running, and 2,390 s for commit 40f55a6. The run
-of ba610d9, whose convert bench takes the clock through its pin in nine
-conversions, took 4,734 s while two design runs shared the machine. It was 1,664 s for e2e48a4, before the
-sequencer's flow ran ahead of sign-off and the power bench simulated the
-routed netlist.
+running; it was 67.8 s on commit 1542029, with the first sequencer). The
+whole of `.ci/run` on a clean clone of commit d4836a9, whose convert bench
+takes the clock through its pin in nine conversions, took 2,771 s
+(46.2 minutes) of wall time on this 8-core machine with nothing else
+running. Before the convert bench took the clock through its pin it was
+1,914 s for commit 55a7cdb, also with nothing else running.
 
 ## 4 Verification
 

@@ -78,11 +78,14 @@ The attempts on the error row, each from `signoff run signoff/bertemp.toml`, are
 | First whole chain, schematic core | 2.5 °C | 3.5 °C | 6.5 °C |
 | Translinear devices at L = 5 µm, matched bias, drawn core with xr1 at 310 kΩ and xm9 at l = 30 µm | 5.5 °C | 8.5 °C | 2.0 to 2.5 °C |
 | The same with xm9 at l = 20 µm (commit d2f76ff) | 2.5 °C | 3.5 °C | 3.0 °C |
-| Loop at one density with 100 nA sinks, bow correction, thick-oxide sink cascodes, wider tap tree and reset switch | 0.5 °C | 1.0 °C | 1.5 °C |
+| Loop at one density with 100 nA sinks, bow correction, thick-oxide sink cascodes, wider tap tree and reset switch (commit b6ae38c) | 0.5 °C | 1.0 °C | 1.5 °C |
+| The same with the reworked drawn PTAT core of commit 7b3d00d (clean-clone `.ci/run` of commit d4836a9) | 0.5 °C | 1.0 °C | 2.0 °C |
 
-The last row is met with 40 % margin at every corner and both supplies, and the stretch row (1.5 °C) is met at its limit at ff_hot, 1.32 V, 125 °C. The readings at −40, 25 and 125 °C are −0.5 / −0.5 / +0.5 and 0 / 0 / +0.5 °C at tt (1.08 and 1.32 V), +0.5 / 0 / 0 and +1.0 / +0.5 / +0.5 °C at ss_cold, and −0.5 / 0 / −1.0 and −0.5 / +0.5 / −1.5 °C at ff_hot, in steps of one LSB (0.5 °C). Before the bow correction an error bench run of the new loop, with the thin-oxide sink cascodes and the narrow reset switch, read up to +2.0 °C at −40 °C and 1.32 V.
+The error row is met at every corner and both supplies, with 20 % margin at ff_hot. The stretch row error_tight (1.5 °C) is missed at ff_hot, 1.32 V and 125 °C. In the run of d4836a9 the readings at −40, 25 and 125 °C are 0 / 0 / +0.5 °C at tt at both 1.08 and 1.32 V, +0.5 / 0 / 0 and +1.0 / +0.5 / +0.5 °C at ss_cold (1.08 and 1.32 V), and −1.0 / −0.5 / −1.5 and −0.5 / 0 / −2.0 °C at ff_hot, in steps of one LSB (0.5 °C). The trims picked gain codes 13, 4 and 25 and offsets −304, −293 and −314. At ff_hot, 1.32 V and 125 °C the code is 502 for a ramp of 101.86 µs (814.88 clock periods); the expected mean code of that ramp is 502.4, 1.8 °C low, so the miss does not come from rounding the code. Before the bow correction an error bench run of the new loop, with the thin-oxide sink cascodes and the narrow reset switch, read up to +2.0 °C at −40 °C and 1.32 V.
 
-The real-number model's trimmed sweep in 5 °C steps (`doc/model_sweep.csv`, from `make model-sweep` on commit 1542029 and again, byte for byte, on 55a7cdb, the model fitted at each corner) shows the shape of the error between the three transistor readings. At tt and ss_cold it is a convex bow, +2.5 °C at -40 °C, -0.5 to -1.5 °C between 50 and 95 °C and +1.5 to +3.0 °C at 125 °C. A residual a·(T − 25)·(T − 105) with a = 2.7e-4 per kelvin fits the tt bow below 110 °C, which is a relative curvature of about 9e-7 per K² in the raw count. Taken from the model's fitted terms at tt (model bench of the run named in section 2 of the README), as the second-order coefficient of a parabola through the logarithm of each factor from -40 to 105 °C, the threshold unit carries 5.2e-7 per K², V_PTAT over absolute temperature 3.4e-7, the V-to-I gain -2.2e-7 and the reciprocal of the translinear product -0.3e-7, 6.1e-7 in all. The bow's coefficient is read from codes in 0.5 °C steps, so the two figures agree only to about a third. Above 110 °C the leakage terms take over, upward with ss devices and downward with ff devices (-3.0 °C at 125 °C).
+The real-number model's trimmed sweep in 5 °C steps (`doc/model_sweep.csv`, from `make model-sweep` in the clone of the clean-clone `.ci/run` of commit d4836a9, after that run, the model fitted at each corner and read at the corner's own supply) shows the shape of the error between the three transistor readings. It stays within one LSB of zero at tt, reads −1.0 °C from 55 to 85 °C at ss_cold, and reads −1.0 °C at 125 °C at ff_hot, a worst of 0.5, 1.0 and 1.0 °C.
+
+The sweep that `make model-sweep` wrote on commit 1542029, before the translinear loop was rebuilt and the bow correction added (commit b6ae38c), was a convex bow at tt and ss_cold, +2.5 °C at -40 °C, -0.5 to -1.5 °C between 50 and 95 °C and +1.5 to +3.0 °C at 125 °C. A residual a·(T − 25)·(T − 105) with a = 2.7e-4 per kelvin fits the tt bow below 110 °C, which is a relative curvature of about 9e-7 per K² in the raw count. Taken from the model's fitted terms at tt (model bench of the clean-clone `.ci/run` of commit df4d6ad), as the second-order coefficient of a parabola through the logarithm of each factor from -40 to 105 °C, the threshold unit carries 5.2e-7 per K², V_PTAT over absolute temperature 3.4e-7, the V-to-I gain -2.2e-7 and the reciprocal of the translinear product -0.3e-7, 6.1e-7 in all. The bow's coefficient is read from codes in 0.5 °C steps, so the two figures agree only to about a third. Above 110 °C the leakage terms take over, upward with ss devices and downward with ff devices (-3.0 °C at 125 °C).
 
 ## 3 Trim readings
 

@@ -32,7 +32,7 @@ Icarus 13 returns 1 for $isunknown of a concatenation, so the testbenches test a
 
 ## 3 OpenROAD flow
 
-`make flow` (`flow/run_flow.sh build`) takes the sequencer through the kit's stock flow in `$FLOW_HOME` with the slang front end, once, into `build/flow/orfs`. The routed netlist `6_final.v` and its `6_final.spef` are then the only gate view: the reset test, the power bench and the flow bench read them, and each refuses them when they are older than the RTL or the flow's settings. The flow bench (`flow/run_flow.sh time`) times `6_final.odb` with its parasitics in OpenROAD, one Liberty corner loaded at a time, with a 5 % derate in the constraints. The flow's own `make lvs` fails as installed, so the build stops at the final stage. The result is 283 cells on a 135 × 135 µm die.
+`make flow` (`flow/run_flow.sh build`) takes the sequencer through the kit's stock flow in `$FLOW_HOME` with the slang front end, once, into `build/flow/orfs`. The routed netlist `6_final.v` and its `6_final.spef` are then the only gate view: the reset test, the power bench and the flow bench read them, and each refuses them when they are older than the RTL or the flow's settings. The flow bench (`flow/run_flow.sh time`) times `6_final.odb` with its parasitics in OpenROAD, one Liberty corner loaded at a time, with a 5 % derate in the constraints. The flow's own `make lvs` fails as installed, so the build stops at the final stage. In the clean-clone `.ci/run` of commit d4836a9 the result is 355 cells besides fill on a 144.8 × 144.8 µm die.
 
 The platform's Liberty (revision 0.1.3) is older than the kit's (0.1.4), which the final timing loads, so the flow keeps a hold margin of 0.1 ns. The standalone `sta` crashed counting fanout violations, so openroad reads the database instead. With the platform's own routing tracks the router took twice as long, and the tracks of `signoff help closing` are used. The flow's KLayout deck reports only density rules, because metal fill is off, and these are not counted as violations.
 
