@@ -16,7 +16,7 @@ The conversion gain goes as ib_vth·(R2/R1)·(vptat + Vos)/(ib_rcp1·ib_rcp2), t
 | PTAT core | ptat_core.vptat_mv, drawn core, xm9 at l = 30 µm | 0.97 % | 0.97 % |
 | Root sum | | | 3.5 % |
 
-The whole chain gave a gain of 0.981 to 1.090 (sigma 3.5 % of the mean) over the 8 samples of function_mismatch in `signoff run signoff/bertemp.toml` (the run named in section 2 of the README), which is met against 0.87 to 1.16. The design aim, that every corner's gain plus and minus three sigma stays inside the gain-trim reach of 0.85 to 1.16, is not met: with corners at 0.923 to 1.094 and a sigma of 3.5 %, the ends reach 0.83 and 1.21. The op-amp offset and the sink ratio of vi_mirror carry three quarters of the variance. A degenerated op-amp load reached 1.04 mV and a larger comparator pair 0.49 mV, but both broke the phase margin or the delay (doc/notes/opamp.md, doc/notes/comparator.md), so neither is in this release.
+The whole chain gave a gain of 1.0045 to 1.0817 (mean 1.046, sample sigma 2.9 % of the mean) over the 8 samples of function_mismatch in `signoff run signoff/bertemp.toml` of the clean-clone `.ci/run` of commit d4836a9, which is met against 0.87 to 1.16. The design aim, that every corner's gain plus and minus three sigma stays inside the gain-trim reach of 0.85 to 1.16, is not met: with corners at 0.933 to 1.143 (function_corners, same run) and the budget's sigma of 3.5 %, the ends reach 0.83 and 1.26. The op-amp offset and the sink ratio of vi_mirror carry three quarters of the variance. A degenerated op-amp load reached 1.04 mV and a larger comparator pair 0.49 mV, but both broke the phase margin or the delay (doc/notes/opamp.md, doc/notes/comparator.md), so neither is in this release.
 
 ## 2 Trimmed residual
 
@@ -51,7 +51,7 @@ The model bench fits each factor of the ramp time (V_PTAT, the V-to-I gain, the 
 
 The hot end of the translinear product carries +2.56 °C at 125 °C at ss_cold and −4.39 °C at ff_hot. It is a node condition of the whole chain, and the block bench does not reproduce it. benches/recip_situ.sp holds the whole analog section at a mid-ramp state and prints the drain junction leak of each loop device as a share of its channel current. At 125 °C the devices C and D leaked 4.3 to 5.7 % each (doc/notes/recip.md, section 5). Their leaks cancelled only at the Ia of the block bench, and in situ Ia moves by ±12 % with the R1 corner, so the loop factor departed from its 25 to 105 °C line by −0.53 % at ss_cold and +1.09 % at ff_hot at 125 °C. The other hot-end terms are small. benches/vi_situ.sp, benches/th_situ.sp and benches/ptat_situ.sp show no junction leak above 0.15 % in vi_mirror, the threshold path or the PTAT core (doc/notes/vi_mirror.md, itc.md and ptat_core.md), and their fitted hot-end terms stand in for curvature. At tt the error at −40 °C is curvature of V_PTAT and of the threshold unit, +1.7 °C each.
 
-The reciprocal loop was rebuilt at one current density with 100 nA sinks, each drain leak under 1.2 % (doc/notes/recip.md). The same analysis on the circuits of this release, with the model bench of the clean-clone `.ci/run` named in section 2 of the README (and the bow correction below in the trimmed codes), gives the table below.
+The reciprocal loop was rebuilt at one current density with 100 nA sinks, each drain leak under 1.2 % (doc/notes/recip.md). The same analysis on the circuits of this release, with the model bench of the clean-clone `.ci/run` of commit b6ae38c (and the bow correction below in the trimmed codes), gives the table below. That run simulated the drawn PTAT core from before commit 7b3d00d, and the table was not made again on the current core.
 
 | Term | tt share at -40 / 125 °C | ss_cold share at -40 / 125 °C | ff_hot share at -40 / 125 °C |
 |---|---|---|---|
@@ -105,17 +105,17 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 | From the comparator (LSB rms) | 0.39 | 0.62 |
 | One conversion (LSB rms) | 0.67 | 0.86 |
 
-The figures come from `signoff sim signoff/bertemp.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the circuits of this release. At ss_cold the bench found no balance point of the first stage within 50 mV of the threshold and stopped, so that corner has no figure. An earlier run of the same bench, before the last PTAT change, gave 0.64 LSB from the current at ss_cold, with a comparator term that was not credible (a first-stage gain of 6,100 against 54 at tt). One conversion thus carries about 0.35 to 0.45 °C rms. Averaged over 16 conversions, each trim reading carries a quarter of that, about 0.1 °C rms, which moves the trimmed line by up to 0.3 °C (3 sigma) at -40 °C. The single readings after trim carry the full 0.35 to 0.45 °C rms on top of the figures of the error row.
+The figures come from `signoff sim signoff/bertemp.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the circuit of commit 8164631, before the translinear loop was rebuilt and the PTAT core reworked, and the bench has not been run again since. At ss_cold the bench found no balance point of the first stage within 50 mV of the threshold and stopped, so that corner has no figure. An earlier run of the same bench, before the last PTAT change, gave 0.64 LSB from the current at ss_cold, with a comparator term that was not credible (a first-stage gain of 6,100 against 54 at tt). One conversion thus carries about 0.35 to 0.45 °C rms. Averaged over 16 conversions, each trim reading carries a quarter of that, about 0.1 °C rms, which moves the trimmed line by up to 0.3 °C (3 sigma) at -40 °C. The single readings after trim carry the full 0.35 to 0.45 °C rms on top of the figures of the error row.
 
 ## 5 Gain-trim reach
 
-The gain code that the trim picks for the nominal part of each corner, and the spread of the code over mismatch, are listed below. The corner codes come from the error bench, and the spread from the 20 fixed-seed mismatch samples of the model at tt (bench model_mismatch, which fits the model to each sample's block benches and trims it). Both are from the clean-clone `.ci/run` named in section 2 of the README. The spread is taken as the same at every corner.
+The gain code that the trim picks for the nominal part of each corner, and the spread of the code over mismatch, are listed below. The corner codes come from the error bench, and the spread from the 20 fixed-seed mismatch samples of the model at tt (bench model_mismatch, which fits the model to each sample's block benches and trims it). Both are from the clean-clone `.ci/run` of commit d4836a9. The spread is taken as the same at every corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | nominal gain code | 13 | 4 | 25 |
-| sigma of the code over mismatch (20 samples at tt) | 1.38 | 1.38 | 1.38 |
-| code minus 3 sigma / plus 3 sigma | 8.9 / 17.1 | −0.1 / 8.1 | 20.9 / 29.1 |
+| sample sigma of the code over mismatch (20 samples at tt) | 1.93 | 1.93 | 1.93 |
+| code minus 3 sigma / plus 3 sigma | 7.2 / 18.8 | −1.8 / 9.8 | 19.2 / 30.8 |
 
-The 20 samples at tt picked codes 10 to 16 (mean 12.7). The ramp capacitor was sized for tt at 14 and the corners at 5 and 26, but the release picks one code lower at every corner, so the ss_cold part at three sigma of slope mismatch reaches −0.1, just outside the reach, while ff_hot keeps 1.9 codes of room. The aim of three sigma inside the reach at every corner is therefore missed by 0.1 code at ss_cold. One percent less capacitance would move every code up by one (ss_cold 5, ff_hot 26) and meet it at both ends, which has not been run. The codes span 21 codes across the corners, so the reach of 32 codes leaves 11 for mismatch, about eight sigma.
+The 20 samples at tt picked codes 9 to 17 (mean 12.85). The ramp capacitor was sized for tt at 14 and the corners at 5 and 26, but the release picks one code lower at every corner, so the ss_cold part at three sigma of slope mismatch reaches −1.8, outside the reach, while ff_hot keeps 0.2 code of room. The aim of three sigma inside the reach at every corner is therefore missed by 1.8 codes at ss_cold. The nominal codes span 21 codes across the corners, so the reach of 0 to 31 leaves 10 codes for mismatch, 5.2 sigma against the 6 sigma that the aim needs: no shift of the ramp capacitor meets it at this spread. In the clean-clone run of commit b6ae38c, on the earlier drawn PTAT core, the spread was 1.38 codes (codes 10 to 16).
 

@@ -137,3 +137,5 @@ In sleep the supply switch xsw (thick oxide) is open, the cascode bias nodes, bo
 **Precharge of dc8 at wake.** A thick-oxide follower from vdda into dc8, gated by sk, changed nothing (dev/sf_m0, 3.99, 4.25 and 3.64 µs against 3.99, 4.25 and 3.64 µs without it in dev/kt_x3), because the strong kick already charges dc8 within 0.2 µs. It was not kept.
 
 **Shorter loop resistor.** xr1 at l = 50 µm instead of 60 µm gave 2.86, 3.24 and 3.31 µs (dev/r50_m200), but the supply current rose by 0.13 µA at tt and 0.19 µA at ff_hot, the vptat change from 1.08 to 1.32 V reached 0.071 % at ss_cold and the error at 125 °C reached +0.88 % at ss_cold (dev/dc_r50, with the changes of the first paragraph, on the deck of build/dev/ptat13/core_before). xr1 was left at 60 µm.
+
+**Error at ff_hot, 1.32 V and 125 °C rose from 1.5 to 2.0 °C after the start-up rework.** The clean-clone `.ci/run` of commit d4836a9, the first whole-chain error run on the core of commit 7b3d00d, read code 502 for a ramp of 101.86 µs at that point, -2.0 °C. The error row still holds (2.5 °C), and the stretch row error_tight (1.5 °C) is missed. The same run gave a sample sigma of 1.93 gain codes over the 20 model samples at tt, against 1.38 on the earlier core (doc/accuracy.md, section 5). The cause is not yet found: no block or in-situ bench has been run on the reworked core at ff_hot, and no fix has been made. Both are listed in `signoff/pending`.
